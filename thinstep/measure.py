@@ -1,4 +1,5 @@
 import math
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -16,14 +17,18 @@ def read_wrdata(path):
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
+    with path.open() as stream:
+        names = [name.lower() for name in stream.readline().split()]
+        if not names:
+            raise MeasureError(f"{path} is empty")
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("error")
+                rows = np.loadtxt(stream, ndmin=2)
+        except (ValueError, UserWarning) as error:
+            raise MeasureError(f"{path}: {error}") from None
+    if rows.size == 0:
         raise MeasureError(f"{path} holds no data rows")
-    names = [name.lower() for name in lines[0]]
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
     if rows.shape[1] != len(names):
         raise MeasureError(f"{path}: {rows.shape[1]} columns under {len(names)} names")
     if not np.all(np.isfinite(rows)):

@@ -27,13 +27,20 @@ def columns(*patterns):
     return found
 
 
-def gate_names():
-    return [f"v(xdut.swp{k})" for k in range(CELLS)] + [f"v(xdut.swn{k})" for k in range(CELLS)]
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise measure.MeasureError("SIGNOFF_VDD does not give the corner's supply") from None
 
 
-def check_levels(data, rows, vdd, what):
+def gate_names(prefix=""):
+    return [f"v({prefix}swp{k})" for k in range(CELLS)] + [f"v({prefix}swn{k})" for k in range(CELLS)]
+
+
+def check_levels(data, rows, vdd, what, prefix=""):
     """Fails the run where a switch gate sits mid-rail at a measured instant."""
-    for name in gate_names():
+    for name in gate_names(prefix):
         if name not in data:
             raise measure.MeasureError(f"{name} was not written")
         bad = measure.mid_rail(data[name][rows], vdd)
@@ -55,7 +62,99 @@ def unit_mc():
     print(f"worst_step_lsb = {abs(measure.worst(steps)):.4f}")
 
 
-COMMANDS = {"unit_mc": unit_mc}
+def static():
+    data = columns("static_out.dat", "static_gates_*.dat")
+    levels = data["v(outp)"] - data["v(outn)"]
+    if len(levels) != 256:
+        raise measure.MeasureError(f"the sweep wrote {len(levels)} codes, not 256")
+    check_levels(data, slice(None), supply(), "code")
+    print(f"dnl_lsb = {abs(measure.worst(measure.dnl(levels))):.4f}")
+    print(f"inl_lsb = {abs(measure.worst(measure.inl(levels))):.4f}")
+    print(f"full_scale_ua = {1e6 * np.mean(np.abs(data['i(vload)'])):.3f}")
+
+
+def transient(name):
+    data = columns(f"{name}_*.dat")
+    if "time" not in data:
+        raise measure.MeasureError(f"{name}: no time column")
+    return data
+
+
+def levels_at(data, instants):
+    """Checks the switch gates at the given instants, read from the waveforms."""
+    rows = {}
+    for gate in gate_names("xdut."):
+        if gate not in data:
+            raise measure.MeasureError(f"{gate} was not written")
+        rows[gate] = measure.sample(data["time"], data[gate], instants)
+    for gate, values in rows.items():
+        bad = measure.mid_rail(values, supply())
+        if len(bad):
+            raise measure.MeasureError(f"{gate} lies between 10 % and 90 % of vdda at {instants[bad[0]] * 1e9:.2f} ns")
+
+
+def differential(data):
+    return data["v(outp)"] - data["v(outn)"]
+
+
+# Instants below follow the stimulus of each deck.
+PERIOD = 20e-9
+BEFORE_UPDATE = 0.2e-9
+
+
+def ramp():
+    data = transient("ramp")
+    start = 60e-9
+    instants = start + (np.arange(256) + 2) * PERIOD - BEFORE_UPDATE
+    levels_at(data, instants)
+    print(f"step_error_lsb = {measure.ramp_step_error(data['time'], differential(data), instants):.4f}")
+
+
+def _window(data, first, last, value=None):
+    """The record from the last sample at or before first up to last."""
+    time = data["time"]
+    begin = max(int(np.searchsorted(time, first, side="right")) - 1, 0)
+    keep = slice(begin, int(np.searchsorted(time, last, side="right")))
+    return time[keep], (differential(data) if value is None else value)[keep]
+
+
+def step():
+    data = transient("step")
+    up, down, end = 80e-9, 140e-9, 200e-9
+    high, low = measure.sample(data["time"], differential(data), [down - BEFORE_UPDATE, end - BEFORE_UPDATE])
+    levels_at(data, np.array([down - BEFORE_UPDATE, end - BEFORE_UPDATE]))
+    tolerance = 0.5 * (high - low) / 255
+    rise = measure.settle_time(*_window(data, up, down - BEFORE_UPDATE), up, tolerance, high)
+    fall = measure.settle_time(*_window(data, down, end - BEFORE_UPDATE), down, tolerance, low)
+    print(f"settle_up_ns = {rise * 1e9:.3f}")
+    print(f"settle_down_ns = {fall * 1e9:.3f}")
+    print(f"settle_ns = {max(rise, fall) * 1e9:.3f}")
+
+
+def wakeup():
+    data = transient("wakeup")
+    release, end = 400e-9, data["time"][-1]
+    levels_at(data, np.array([end]))
+    final = differential(data)[-1]
+    if final <= 0:
+        raise measure.MeasureError("the output at code 255 is not positive after wake-up")
+    # 0.5 LSB of the differential output at code 255 is 1/255 of its value.
+    time, value = _window(data, release, end)
+    print(f"time_ns = {measure.settle_time(time, value, release, final / 255, final) * 1e9:.3f}")
+    # 0.25 mV on vbias is about 0.2 % of the unit current at gm/ID near 8 /V.
+    vbias = measure.settle_time(*_window(data, release, end, data["v(xdut.vbias)"]), release, 0.25e-3)
+    print(f"vbias_settle_ns = {vbias * 1e9:.3f}")
+
+
+def quiet(name, instant):
+    def check():
+        levels_at(transient(name), np.array([instant]))
+        print(f"gates_checked_at_ns = {instant * 1e9:.1f}")
+    return check
+
+
+COMMANDS = {"unit_mc": unit_mc, "static": static, "ramp": ramp, "step": step, "wakeup": wakeup,
+            "supply": quiet("supply", 420e-9 - BEFORE_UPDATE), "powerdown": quiet("powerdown", 300e-9)}
 
 
 def main(argv=None):

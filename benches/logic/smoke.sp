@@ -13,6 +13,10 @@ Thinstep logic smoke test: reset to mid-scale, then eight codes clocked in at 50
 * A default for runs by hand; the corner's vddd, given later, wins.
 .param vddd=1.2
 
+* OPTIONS
+* The kit's MOS models stop with 'Timestep too small' (vvss#branch) at clock breakpoints under the defaults.
+.option method=gear reltol=1e-4
+
 * SUPPLIES
 vvddd vddd 0 {vddd}
 vvss vss 0 0

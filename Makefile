@@ -1,0 +1,65 @@
+CORNER ?= typ
+CORNERS ?= typ,slow_cold,fast_hot
+SEEDS ?= 20
+JOBS ?= $(shell nproc)
+CONFIG = signoff/thinstep.toml
+SIM = signoff sim $(CONFIG) -j $(JOBS)
+PYTHON ?= python3
+STAMP = build/setup.stamp
+
+.PHONY: setup logic generate check-generated sim mc unit-mc bias case-restart test signoff clean
+
+# SET-UP
+$(STAMP): requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+setup: $(STAMP) logic
+
+logic: build/logic/thinstep_logic.vvp
+
+build/logic/thinstep_logic.vvp: rtl/thinstep_logic.sv benches/logic/thinstep_logic_cosim.sv benches/logic/build.sh
+	sh benches/logic/build.sh
+
+# GENERATED NETLISTS
+generate:
+	$(PYTHON) design/placement.py
+	$(PYTHON) design/array_netlist.py
+	$(PYTHON) benches/decks.py
+
+check-generated:
+	rm -rf build/generated && mkdir -p build/generated/benches build/generated/tests/cases
+	$(PYTHON) design/placement.py build/generated/placement.txt
+	$(PYTHON) design/array_netlist.py build/generated/placement.txt build/generated/thinstep_array.sp
+	$(PYTHON) benches/decks.py build/generated/benches
+	cmp build/generated/placement.txt design/placement.txt
+	cmp build/generated/thinstep_array.sp design/thinstep_array.sp
+	cmp build/generated/benches/unit_mc.sp benches/unit_mc.sp
+	cmp build/generated/benches/static.sp benches/static.sp
+	cmp build/generated/tests/cases/static_restart.sp tests/cases/static_restart.sp
+
+# SIMULATION
+sim: setup
+	$(SIM) ramp wakeup step --corner $(CORNER)
+
+mc: setup
+	$(SIM) static --samples $(SEEDS) --corner $(CORNERS)
+
+unit-mc: setup
+	$(SIM) unit_mc --samples 2 --corner $(CORNERS)
+
+bias: setup
+	$(SIM) bias --corner $(CORNERS)
+
+case-restart: setup
+	$(SIM) static static_restart --samples 2 --corner typ
+
+# TESTS AND SIGN-OFF
+test: setup check-generated
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+Power-down current: entered from conversion, clock stopped low
+
+* INCLUDE
+.include ../design/thinstep_core.sp
+.include include/logic_harness.sp
+.include include/reference.sp
+.include include/dac_harness.sp
+
+* PARAMETERS
+.param vdd=1.2 vddd=1.2
+.param period=20n edge=100p
+
+* STIMULUS
+* Four cycles at mid-scale, the clock stopped low after 80 ns, pd raised at 100 ns.
+vfree free 0 pulse(0 {vddd} 10n {edge} {edge} {period/2-edge} {period})
+bclock clksource 0 v=v(free)*(1-u(time-85n))
+vpd pdsource 0 pwl(0 0 100n 0 {100n+edge} {vddd})
+vreset rstsource 0 pwl(0 0 5n 0 {5n+edge} {vddd})
+vd0 dsource0 0 0
+vd1 dsource1 0 0
+vd2 dsource2 0 0
+vd3 dsource3 0 0
+vd4 dsource4 0 0
+vd5 dsource5 0 0
+vd6 dsource6 0 0
+vd7 dsource7 0 pwl(0 0 3n 0 {3n+edge} {vddd})
+
+* CONTROL
+.control
+save v(outp) v(outn) i(vdda) v(xdut.swp0) v(xdut.swp1) v(xdut.swp2) v(xdut.swp3) v(xdut.swp4) v(xdut.swp5) v(xdut.swp6) v(xdut.swp7)
++ v(xdut.swp8) v(xdut.swp9) v(xdut.swp10) v(xdut.swp11) v(xdut.swp12) v(xdut.swp13) v(xdut.swp14) v(xdut.swp15)
++ v(xdut.swp16) v(xdut.swp17) v(xdut.swp18) v(xdut.swn0) v(xdut.swn1) v(xdut.swn2) v(xdut.swn3) v(xdut.swn4)
++ v(xdut.swn5) v(xdut.swn6) v(xdut.swn7) v(xdut.swn8) v(xdut.swn9) v(xdut.swn10) v(xdut.swn11) v(xdut.swn12)
++ v(xdut.swn13) v(xdut.swn14) v(xdut.swn15) v(xdut.swn16) v(xdut.swn17) v(xdut.swn18)
+tran 50p 310n
+meas tran ipd find i(vdda) at=300n
+let ipd_ua = -1e6*ipd
+print ipd_ua
+set wr_singlescale
+set wr_vecnames
+wrdata powerdown_gates.dat v(xdut.swp0) v(xdut.swp1) v(xdut.swp2) v(xdut.swp3) v(xdut.swp4) v(xdut.swp5) v(xdut.swp6) v(xdut.swp7)
++ v(xdut.swp8) v(xdut.swp9) v(xdut.swp10) v(xdut.swp11) v(xdut.swp12) v(xdut.swp13) v(xdut.swp14) v(xdut.swp15)
++ v(xdut.swp16) v(xdut.swp17) v(xdut.swp18) v(xdut.swn0) v(xdut.swn1) v(xdut.swn2) v(xdut.swn3) v(xdut.swn4)
++ v(xdut.swn5) v(xdut.swn6) v(xdut.swn7) v(xdut.swn8) v(xdut.swn9) v(xdut.swn10) v(xdut.swn11) v(xdut.swn12)
++ v(xdut.swn13) v(xdut.swn14) v(xdut.swn15) v(xdut.swn16) v(xdut.swn17) v(xdut.swn18)
+.endc
+
+.end

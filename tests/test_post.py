@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from thinstep import measure, post
+
+VDD = 1.2
+
+
+def write(path, names, columns):
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e", header=" ".join(names), comments="")
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return tmp_path
+
+
+def static_files(folder, levels, bad_gate=None):
+    code = np.arange(256.0)
+    write(folder / "static_out.dat", ["v-sweep", "v(outp)", "v(outn)", "i(vload)"],
+          [code, VDD - 0.16 + levels / 2, VDD - 0.16 - levels / 2, -318.75e-6 * np.ones(256)])
+    for side in "pn":
+        gates = [np.where(code % 2 == 0, 0.0, VDD) for _ in range(post.CELLS)]
+        if bad_gate is not None and side == "p":
+            gates[bad_gate] = gates[bad_gate].copy()
+            gates[bad_gate][100] = VDD / 2
+        write(folder / f"static_gates_{side}.dat", ["v-sweep"] + [f"v(sw{side}{k})" for k in range(post.CELLS)], [code] + gates)
+
+
+def test_static_known_transfer(folder, capsys):
+    levels = -0.32 + 0.64 * np.arange(256) / 255
+    levels[128:] += 0.3 * 0.64 / 255
+    static_files(folder, levels)
+    post.static()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    lsb = (0.64 + 0.3 * 0.64 / 255) / 255
+    assert float(printed["dnl_lsb"]) == pytest.approx(abs(0.64 / 255 * 1.3 / lsb - 1), abs=1e-4)
+    assert float(printed["full_scale_ua"]) == pytest.approx(318.75)
+
+
+def test_static_fails_on_one_mid_rail_gate(folder):
+    static_files(folder, -0.32 + 0.64 * np.arange(256) / 255, bad_gate=7)
+    with pytest.raises(measure.MeasureError, match="swp7"):
+        post.static()
+
+
+def test_static_needs_every_code(folder):
+    static_files(folder, -0.32 + 0.64 * np.arange(256) / 255)
+    text = (folder / "static_out.dat").read_text().split("\n")
+    (folder / "static_out.dat").write_text("\n".join(text[:200]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.static()
+
+
+def transient_files(folder, name, time, outp, outn, gate_value=None):
+    write(folder / f"{name}_out.dat", ["time", "v(outp)", "v(outn)"], [time, outp, outn])
+    gates = [np.full_like(time, VDD if gate_value is None else gate_value) for _ in range(2 * post.CELLS)]
+    write(folder / f"{name}_gates.dat", ["time"] + post.gate_names("xdut."), [time] + gates)
+
+
+def step_waveform(time, events, targets, tau):
+    value = np.full_like(time, -0.32)
+    for event, target in zip(events, targets):
+        after = time >= event
+        value[after] = target + (value[after][0] - target) * np.exp(-(time[after] - event) / tau)
+    return value
+
+
+def test_step_known_settling(folder, capsys):
+    time = np.linspace(0, 200e-9, 40001)
+    tau_up, tau_down = 1.0e-9, 1.5e-9
+    up = step_waveform(time, [80e-9], [0.32], tau_up)
+    both = np.where(time < 140e-9, up, 0.0)
+    after = time >= 140e-9
+    both[after] = -0.32 + (0.32 + 0.32) * np.exp(-(time[after] - 140e-9) / tau_down)
+    transient_files(folder, "step", time, VDD - 0.32 + both / 2, VDD - 0.32 - both / 2)
+    post.step()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    expected_down = tau_down * np.log(510)
+    assert float(printed["settle_ns"]) == pytest.approx(expected_down * 1e9, rel=0.01)
+    assert float(printed["settle_up_ns"]) == pytest.approx(tau_up * np.log(510) * 1e9, rel=0.01)
+
+
+def test_ramp_fails_on_mid_rail_gates(folder):
+    time = np.linspace(0, 5200e-9, 5201)
+    transient_files(folder, "ramp", time, VDD + 0 * time, VDD + 0 * time, gate_value=VDD / 2)
+    with pytest.raises(measure.MeasureError, match="between 10 % and 90 %"):
+        post.ramp()
+
+
+def test_ramp_known_step(folder, capsys):
+    time = np.linspace(0, 5200e-9, 26001)
+    code = np.clip(np.floor((time - 80e-9) / 20e-9), 0, 255)
+    level = code * 2.5e-3
+    level[code >= 128] += 0.5 * 2.5e-3
+    transient_files(folder, "ramp", time, VDD - 0.32 + level / 2, VDD - 0.32 - level / 2)
+    post.ramp()
+    out = capsys.readouterr().out
+    lsb = (255 * 2.5e-3 + 0.5 * 2.5e-3) / 255
+    assert float(out.split("= ")[1]) == pytest.approx(1.5 * 2.5e-3 / lsb - 1, abs=1e-3)
+
+
+def test_missing_files_fail(folder):
+    with pytest.raises(measure.MeasureError):
+        post.wakeup()
+    assert post.main(["wakeup"]) == 1
+    assert post.main(["nothing"]) == 2
