@@ -14,7 +14,7 @@ Thinstep logic smoke test: reset to mid-scale, then eight codes clocked in at 50
 .param vddd=1.2
 
 * OPTIONS
-* The kit's MOS models stop with 'Timestep too small' (vvss#branch) at clock breakpoints under the defaults.
+* Under ngspice's defaults (trap, reltol 1e-3) the kit's MOS stopped with 'Timestep too small' (vvss#branch) at a clock breakpoint.
 .option method=gear reltol=1e-4
 
 * SUPPLIES
@@ -75,27 +75,35 @@ xc_bn3 bn3 vss cparasitic c=5f
 .control
 save v(clk) v(vddd) v(xlogic.th14_br) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6) v(th7)
 + v(th8) v(th9) v(th10) v(th11) v(th12) v(th13) v(th14) v(bn0) v(bn1) v(bn2) v(bn3)
-tran 10p 190n
+tran 50p 190n
 let half = v(vddd)[0] / 2
 meas tran clk_to_th_rise trig v(clk) val=$&half rise=2 targ v(th14) val=$&half rise=1
 meas tran clk_to_th_fall trig v(clk) val=$&half rise=3 targ v(th14) val=$&half fall=1
+let rise_ns = clk_to_th_rise * 1e9
+let fall_ns = clk_to_th_fall * 1e9
+set rise_ns = "$&rise_ns"
+set fall_ns = "$&fall_ns"
+unlet half clk_to_th_rise clk_to_th_fall rise_ns fall_ns
+* evenly spaced points from here on, so that a read instant is an index
 linearize
-let vsup = v(vddd)[100]
-let bridge_high = v(xlogic.th14_br)[5000]
-* read instants (10 ps steps) and the code expected there
-compose tread values 1500 2800 4800 6800 8800 10800 12800 14800 16800 17600 18800
+let dt = time[1] - time[0]
+let vsup = v(vddd)[floor(1n / dt)]
+let bridge_high = v(xlogic.th14_br)[floor(50n / dt)]
+* read instants and the code expected there
+compose tread values 15n 28n 48n 68n 88n 108n 128n 148n 168n 176n 188n
 compose expect values 128 0 255 90 165 127 129 240 15 128 128
 let nerr = 0
+let nchk = 0
 let vhigh_min = vsup
 let vlow_max = 0
 let n = 0
-while n < length(tread)
-  let at = tread[n]
+while n lt length(tread)
+  let at = floor(tread[n] / dt + 0.5)
   let msb = floor(expect[n] / 16)
   let lsb = expect[n] - 16 * msb
   let want = vector(19) * 0
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    let want[$k] = msb > $k
+    let want[$k] = msb gt $k
   end
   let want[15] = lsb - 2 * floor(lsb / 2)
   let want[16] = floor(lsb / 2) - 2 * floor(lsb / 4)
@@ -105,40 +113,40 @@ while n < length(tread)
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     let got[$k] = v(th$k)[$&at]
   end
-  foreach k 0 1 2 3
-    let got[$k + 15] = v(bn$k)[$&at]
-  end
+  let got[15] = v(bn0)[$&at]
+  let got[16] = v(bn1)[$&at]
+  let got[17] = v(bn2)[$&at]
+  let got[18] = v(bn3)[$&at]
   let i = 0
-  while i < 19
+  while i lt 19
     if want[i]
-      if got[i] < vhigh_min
+      if got[i] lt vhigh_min
         let vhigh_min = got[i]
       end
-      if got[i] < 0.9 * vsup
+      if got[i] lt 0.9 * vsup
         let nerr = nerr + 1
       end
     else
-      if got[i] > vlow_max
+      if got[i] gt vlow_max
         let vlow_max = got[i]
       end
-      if got[i] > 0.1 * vsup
+      if got[i] gt 0.1 * vsup
         let nerr = nerr + 1
       end
     end
+    let nchk = nchk + 1
     let i = i + 1
   end
   let n = n + 1
 end
 echo "logic_errors = $&nerr"
-echo "logic_checks = 209"
+echo "logic_checks = $&nchk"
 echo "logic_vddd = $&vsup"
 echo "logic_bridge_high = $&bridge_high"
 echo "logic_high_min = $&vhigh_min"
 echo "logic_low_max = $&vlow_max"
-let rise_ns = clk_to_th_rise * 1e9
-let fall_ns = clk_to_th_fall * 1e9
-echo "logic_clk_to_out_rise_ns = $&rise_ns"
-echo "logic_clk_to_out_fall_ns = $&fall_ns"
+echo "logic_clk_to_out_rise_ns = $rise_ns"
+echo "logic_clk_to_out_fall_ns = $fall_ns"
 .endc
 
 .end

@@ -1,4 +1,4 @@
-// d_cosim wrapper: one input and one output vector; the XSPICE port lists are MSB first, so they read [rst_n clk d7..d0] and [bn3..bn0 th14..th0].
+// d_cosim wrapper, one vector each way: inputs = {rst_n, clk, d[7:0]}, outputs = {bn[3:0], th[14:0]}; d_cosim lists them MSB first: [rst_n clk d7..d0], [bn3..bn0 th14..th0].
 `timescale 1ns / 1ps
 
 module thinstep_logic_cosim (
