@@ -32,7 +32,7 @@ save v(outp) v(outn) i(vdda) v(xdut.swp0) v(xdut.swp1) v(xdut.swp2) v(xdut.swp3)
 + v(xdut.swp16) v(xdut.swp17) v(xdut.swp18) v(xdut.swn0) v(xdut.swn1) v(xdut.swn2) v(xdut.swn3) v(xdut.swn4)
 + v(xdut.swn5) v(xdut.swn6) v(xdut.swn7) v(xdut.swn8) v(xdut.swn9) v(xdut.swn10) v(xdut.swn11) v(xdut.swn12)
 + v(xdut.swn13) v(xdut.swn14) v(xdut.swn15) v(xdut.swn16) v(xdut.swn17) v(xdut.swn18)
-tran 50p 310n
+tran 50p 310n 0 1n
 meas tran ipd find i(vdda) at=300n
 let ipd_ua = -1e6*ipd
 print ipd_ua

@@ -32,7 +32,7 @@ save v(outp) v(outn) v(xdut.tail0) v(xdut.tail15) v(xdut.swp0) v(xdut.swp1) v(xd
 + v(xdut.swp16) v(xdut.swp17) v(xdut.swp18) v(xdut.swn0) v(xdut.swn1) v(xdut.swn2) v(xdut.swn3) v(xdut.swn4)
 + v(xdut.swn5) v(xdut.swn6) v(xdut.swn7) v(xdut.swn8) v(xdut.swn9) v(xdut.swn10) v(xdut.swn11) v(xdut.swn12)
 + v(xdut.swn13) v(xdut.swn14) v(xdut.swn15) v(xdut.swn16) v(xdut.swn17) v(xdut.swn18)
-tran 20p 200n
+tran 20p 200n 0 0.2n
 meas tran tail_min_msb_v min v(xdut.tail0) from=75n to=200n
 meas tran tail_min_lsb_v min v(xdut.tail15) from=75n to=200n
 set wr_singlescale
