@@ -7,7 +7,7 @@ SIM = signoff sim $(CONFIG) -j $(JOBS)
 PYTHON ?= python3
 STAMP = build/setup.stamp
 
-.PHONY: setup logic generate check-generated sim mc unit-mc bias case-restart test signoff clean
+.PHONY: setup logic generate check-generated sim mc unit-mc bias bias-crossing case-restart case-flipped test signoff clean
 
 # SET-UP
 $(STAMP): requirements.txt
@@ -37,6 +37,7 @@ check-generated:
 	cmp build/generated/benches/unit_mc.sp benches/unit_mc.sp
 	cmp build/generated/benches/static.sp benches/static.sp
 	cmp build/generated/tests/cases/static_restart.sp tests/cases/static_restart.sp
+	cmp build/generated/tests/cases/powerdown_flipped.sp tests/cases/powerdown_flipped.sp
 
 # SIMULATION
 sim: setup
@@ -53,6 +54,12 @@ bias: setup
 
 case-restart: setup
 	$(SIM) static static_restart --samples 2 --corner typ
+
+case-flipped: setup
+	$(SIM) powerdown powerdown_flipped --corner fast_hot
+
+bias-crossing: setup
+	$(SIM) bias --corner fast_hot --at vdd=1.08 --at vddd=1.08
 
 # TESTS AND SIGN-OFF
 test: setup check-generated

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the benches whose netlists are regular: unit_mc.sp and static.sp."""
+"""Types out the benches whose netlists are regular, and the case decks derived from them."""
 
 import sys
 from pathlib import Path
@@ -69,7 +69,26 @@ def static(restart=False):
     return lines
 
 
-DECKS = {"unit_mc.sp": unit_mc, "static.sp": static, "../tests/cases/static_restart.sp": lambda: static(restart=True)}
+def powerdown_flipped():
+    """The power-down bench with every latch forced at the start to the state opposite to mid-scale."""
+    lines = (HERE / "powerdown.sp").read_text().splitlines()
+    lines[0] = "Power-down current with the latches started opposite to the states that conversion writes"
+    lines.insert(1, NOTE)
+    lines = [line.replace("../design/", "../../design/").replace(".include include/", ".include ../../benches/include/")
+             for line in lines]
+    # Mid-scale (code 128) sets th0 to th7 and clears the rest, so each forced state is that bit inverted.
+    forced = ["* FORCED LATCH STATES"]
+    for k in range(CELLS):
+        high, low = ("0", "{vdd}") if k < 8 else ("{vdd}", "0")
+        node = f"xdut.xdrivers.xd{k}"
+        forced.append(f".ic v({node}.master)={high} v({node}.masterb)={low} v({node}.slave)={high} v({node}.slaveb)={low}")
+        forced.append(f".ic v(xdut.swp{k})={low} v(xdut.swn{k})={high}")
+    at = lines.index("* CONTROL")
+    return lines[:at] + forced + [""] + lines[at:]
+
+
+DECKS = {"unit_mc.sp": unit_mc, "static.sp": static, "../tests/cases/static_restart.sp": lambda: static(restart=True),
+         "../tests/cases/powerdown_flipped.sp": powerdown_flipped}
 
 
 if __name__ == "__main__":

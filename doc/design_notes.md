@@ -13,7 +13,7 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Fix: every transient bench passes its maximum step explicitly (0.2 ns for step, 0.5 ns for wake-up and supply, 1 ns for ramp and power-down). The same 200 ns run took 12.8 s with 427 points against 68.6 s with 4,143 points at a 50 ps cap. Settled outputs agreed within 1 uV, and mid-slew values within 1.9 mV, so the step bench, which times the last entry into 0.5 LSB, keeps the finer 0.2 ns cap.
 - Seen next: the first 400 ns of the ramp, with the logic in d_cosim, took 230 s and 4,777 points, so the whole ramp would have needed about 50 minutes.
 - Cause: ngspice lowers trtol from 7 to 1 as soon as an XSPICE device is in the deck. Most points then sit in the first nanosecond after each clock edge.
-- Fix: `xtrtol=7` in the sign-off options. The same run took 143 s and 2,720 points, and the 16 sampled output levels agreed with the trtol 1 run within 0.1 uV.
+- Fix: `xtrtol=7` in the sign-off options. The same run took 143 s and 2,720 points, and the 16 sampled output levels agreed with the trtol 1 run within 0.1 uV. The ramp, which reads settled levels only, sets trtol 20 in its own deck: 2,106 points and 76 s for the same stretch, again with the same levels within 0.1 uV.
 
 ## Logic in d_cosim stopped at clock breakpoints
 - Seen: under ngspice's defaults (trapezoidal integration, reltol 1e-3) the logic smoke bench stopped with "timestep too small" on the ground branch at a clock edge.
