@@ -6,6 +6,7 @@ Ramp: codes 0 to 255 at 50 MS/s through the logic
 .include include/reference.sp
 .include include/dac_harness.sp
 
+* OPTIONS
 .option trtol=20 xtrtol=20
 * The ramp reads settled levels only. Over its first 16 codes trtol 20 gave the same levels as
 * trtol 1 within 0.1 uV with less than half the time points.
