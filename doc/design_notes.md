@@ -18,3 +18,51 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 ## Logic in d_cosim stopped at clock breakpoints
 - Seen: under ngspice's defaults (trapezoidal integration, reltol 1e-3) the logic smoke bench stopped with "timestep too small" on the ground branch at a clock edge.
 - Fix: `method=gear reltol=1e-4` for every bench, set once in the sign-off configuration.
+
+## Drivers: slow falling input at slow_cold
+- Seen: a 1-to-0 input took 1.27 ns from the clock edge to the switch gates at slow_cold, twice the 0-to-1 delay.
+- Cause: the rising slaveb went through two small PMOS devices in series against the keeper.
+- Fix: a wider master inverter PMOS and slave PMOS pass gate, and clockb taken from clock rather than from clk, so the PMOS pass opens first. Both directions now take 0.6 to 0.7 ns.
+
+## Drivers: keepers that could not be overwritten
+- Seen: at slow_cold the outputs never switched.
+- Cause: the minimum-length keeper NMOS, chosen for its low leakage, held against the pass gate.
+- Fix: a foot device in each keeper pull-down, switched off by the latch's own clock phase while the latch is open. It costs no leakage.
+
+## Drivers: leakage at fast_hot
+- Seen: 385 nA of driver leakage with the clock stopped at fast_hot.
+- Cause: in this kit a longer lv NMOS leaks more. A 0.15/1 um keeper NMOS leaked about 6 nA against 0.5 nA at minimum length.
+- Fix: minimum-length keeper NMOS devices, and l = 0.18 um on the PMOS devices that are off in hold, which brought the block to 103 nA.
+
+## Drivers: binary cells switching early
+- Seen: the four binary cells switched 50 to 70 ps ahead of the unary cells.
+- Cause: their switch gates carry 1 to 8 fingers against 16.
+- Fix: dummy switch fingers with drain and source on vdda make up the missing load, and all 19 cells now switch within 2 ps of each other. The same dummies with drain and source on vss overloaded the gates, because their channel then stays inverted.
+
+## Bias: NMOS mirror current moved with its drain
+- Seen: the plain NMOS mirror was off by -8 % to +8 % over the corners.
+- Cause: the sink's drain sits at the PMOS input, from 0.33 V at slow_cold to 0.74 V at fast_hot, and a single lv NMOS moves 16 % to 40 % per volt even at 2 um length.
+- Fix: self-cascoded stacks of three devices with a common gate (32/0.3 over 8/0.3 over 2/0.5) on both sides, about 1 % per volt.
+
+## Bias: slow input node with a resistor-biased cascode
+- Seen: mirror settling of 50 to 65 ns after release.
+- Cause: a resistor-biased NMOS cascode put about 16 kOhm behind the 200 fF of the pin, an 8 to 10 ns time constant.
+- Fix: the self-cascoded stacks above need no bias resistor, which roughly halves the impedance at the pin.
+
+## Bias: charge dumped from the pin at release
+- Seen: the mirror overshot by about 40 % at fast_hot just after release.
+- Cause: in power-down the reference charges the pin to vdda, and at release that charge overfills the input node at high supply.
+- Fix: none in the mirror. Compensation capacitors from pd, a filter on the sink gate and a switched helper diode each slowed the other corners more than they helped, so the boost charge is sized with the dump included.
+
+## Bias: boost charge equal at every corner
+- Seen: a timer tripping at an inverter threshold gave the same boost charge at every corner, while slow_cold and the 1.08 V cases need about 40 % more because the mirror starts later there.
+- Fix: a skewed detector that trips near vdda minus a PMOS threshold, so the pulse is 8.3 ns at slow_cold and 3.7 ns at fast_hot.
+
+## Bias: PMOS mirror in triode at slow_cold
+- Seen: unit current 20 % low at slow_cold with 2/0.5 um PMOS devices.
+- Cause: their source-gate voltage reached 0.73 V and pushed the NMOS sink into triode.
+- Fix: wider and shorter PMOS devices at 10 uA each, with a 16 kOhm rppd setting the cascode gate.
+
+## Bias: PMOS half of the input switch
+- Seen: a transmission gate at the pin dropped 110 mV at slow_cold through its PMOS alone, against 12 mV through the NMOS.
+- Fix: the PMOS was removed, leaving an 8/0.2 um NMOS switch, which also trims the charge dumped at release.
