@@ -15,6 +15,11 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Cause: ngspice lowers trtol from 7 to 1 as soon as an XSPICE device is in the deck. Most points then sit in the first nanosecond after each clock edge.
 - Fix: `xtrtol=7` in the sign-off options. The same run took 143 s and 2,720 points, and the 16 sampled output levels agreed with the trtol 1 run within 0.1 uV. The ramp, which reads settled levels only, sets trtol 20 in its own deck: 2,106 points and 76 s for the same stretch, again with the same levels within 0.1 uV.
 
+## Static sweep far over its CPU budget
+- Seen: the 256-code DC sweep of the static bench took about 4.3 s a code, about 18 minutes a run, against 20 seeds at three corners in CI.
+- Cause: about half of the code changes fail to converge from the previous point, and ngspice restarts each of those with dynamic gmin stepping. The kit's PSP models, compiled through OSDI, carry no voltage limiting, so Newton diverges when a switch pair changes over and its high-impedance tail moves. Longer iteration limits did not help, and neither did a make-before-break code table.
+- Fix: the KLU solver (`klu` in the sign-off options). The same 41 codes took 27 s against 175 s with the default sparse solver, and the outputs agreed within 1 nV. The ramp's first 400 ns gave the same 16 levels to 0.1 uV under KLU.
+
 ## Logic in d_cosim stopped at clock breakpoints
 - Seen: under ngspice's defaults (trapezoidal integration, reltol 1e-3) the logic smoke bench stopped with "timestep too small" on the ground branch at a clock edge.
 - Fix: `method=gear reltol=1e-4` for every bench, set once in the sign-off configuration.

@@ -1,0 +1,96 @@
+# thinstep
+
+thinstep is an 8-bit, 50 MS/s differential current-steering DAC on IHP SG13G2 for the transmit
+baseband of a duty-cycled radio. Full scale is 320 uA (1.25 uA per LSB) into two 1 kOhm rppd
+loads, from a 1.08 V to 1.32 V supply over -40 C to 85 C. The DAC must return within 0.5 LSB of
+full scale 100 ns after power-down is released, so the bias line is its critical node.
+
+Each current source is a T-shaped transistor (TST) stack: a 1.0/0.5 um drain-side device over
+four 0.5/1.3 um source-side devices in series, all on one gate. The stack has the matching of a
+0.5/5.2 um device but spreads its gate over short units on the array's poly pitch, and the bias
+bank is built from the same unit, so full scale tracks the array over the corners.
+
+```
+ d[7:0] --> input register --> decoder --> th[14:0], bn[3:0] --> latch drivers --> swp, swn (19 pairs)
+ clk ---------^  (logic, vddd)                     clk ------------^                  |
+                                                                               NMOS switches --> outp, outn
+ iref --> bias mirror --vbias--> TST array: 15 x 16 + 8 + 4 + 2 + 1 units --tail[18:0]--^   (1 kOhm rppd to vdda,
+ pd -------^                                                                                 1 pF next stage)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| thinstep_bias | design/thinstep_bias.sp | NMOS input stacks, low-voltage cascode PMOS mirror (ratio 16), bank of 128 TST units, power-down switch and clamps, RC-timed wake-up boost |
+| thinstep_array | design/thinstep_array.sp | 255 TST units in 15 unary cells of 16 and binary cells of 1, 2, 4 and 8, typed out by design/array_netlist.py from design/placement.txt |
+| thinstep_drivers | design/thinstep_drivers.sp | clock buffer and 19 master-slave latch drivers whose cross-coupled output stage crosses near 0.9 of vdda |
+| thinstep_switches | design/thinstep_switches.sp | 19 NMOS pairs with one 0.5 um finger per unit, two 1.00 kOhm rppd loads |
+| thinstep_core | design/thinstep_core.sp | hand-written level that connects the four, with estimated wire loads (kit cparasitic) |
+| thinstep_logic | rtl/thinstep_logic.sv | input register with asynchronous reset to mid-scale, binary-to-thermometer decoder |
+
+design/placement.py writes the placement table (an 18 x 18 grid with the dummy ring), and
+`make check-generated` regenerates it, the array netlist and the typed-out benches and compares
+them with the committed files.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda | supply | analog supply, 1.08 V to 1.32 V |
+| vddd | supply | logic supply, same range |
+| vss | ground | the only ground |
+| iref | in | 10 uA into the pin from a source on vdda, opened in power-down |
+| pd | in | power-down, active high |
+| clk | in | 50 MHz sample clock, held low in power-down |
+| d[7:0] | in | offset-binary code, sampled on the rising edge of clk |
+| rst_n | in | asynchronous reset of the logic to mid-scale, active low |
+| outp, outn | out | differential output, 1 kOhm to vdda each, 1 pF next stage |
+
+The switches follow the falling clock edge after the register, so a code appears at the output
+one and a half periods after it is sampled. A high data bit steers its cell to outn, so
+outp - outn rises with the code.
+
+## Set-up and use
+
+Two commands set up a fresh machine and run the main job and the tests:
+
+    make sim CORNER=typ     # ramp, wake-up and step of the whole DAC at one corner
+    make test               # regenerated netlists compared, then pytest
+
+Both install the Python packages of requirements.txt and build the logic for ngspice's d_cosim
+first. Other targets:
+
+| Target | Runs |
+|---|---|
+| `make mc SEEDS=20` | static DNL and INL over 20 fixed seeds at the three corners |
+| `make unit-mc` | unit Monte Carlo at the three corners |
+| `make bias`, `make bias-crossing` | bias bench at the three corners, and at ff, 85 C, 1.08 V |
+| `make case-restart` | static deck with `.options itl2=3` beside the normal deck |
+| `make case-flipped` | power-down bench with the latches forced to the opposite states |
+| `make signoff` | `signoff run signoff/thinstep.toml`, as CI runs it |
+
+CI runs `.ci/run`, which installs what it uses, builds from source, runs the tests and
+`signoff run` on every configuration in signoff/, and prints signoff/pending.
+
+## Sign-off
+
+The project needs the `signoff` command on the machine. It runs every bench at the typ
+(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C) corners and holds
+each figure to the specification's rows in signoff/thinstep.limits.toml, a copy of the locked
+limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failure is listed in signoff/pending, which holds the rows not met yet and the parts not
+built yet.
+
+## CPU time
+
+CPU_TABLE
+
+## Documents
+
+- doc/design_review.rst holds the review findings and the runs that cover them.
+- doc/design_notes.md records each design failure with its cause and fix.
