@@ -131,6 +131,9 @@ def step():
     print(f"settle_ns = {max(rise, fall) * 1e9:.3f}")
 
 
+MIRROR_NODES = ["v(xdut.xbias.input)", "v(xdut.xbias.gate)", "v(xdut.xbias.cascode)"]
+
+
 def wakeup():
     data = transient("wakeup")
     release, end = 400e-9, data["time"][-1]
@@ -144,6 +147,13 @@ def wakeup():
     # 0.25 mV on vbias is about 0.2 % of the unit current at gm/ID near 8 /V.
     vbias = measure.settle_time(*_window(data, release, end, data["v(xdut.vbias)"]), release, 0.25e-3)
     print(f"vbias_settle_ns = {vbias * 1e9:.3f}")
+    recovery = []
+    for node in MIRROR_NODES:
+        if node not in data:
+            raise measure.MeasureError(f"{node} was not written")
+        final_node = data[node][-1]
+        recovery.append(measure.settle_time(*_window(data, release, end, data[node]), release, 0.01 * abs(final_node)))
+    print(f"mirror_ns = {max(recovery) * 1e9:.3f}")
 
 
 def quiet(name, instant):

@@ -71,3 +71,8 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 ## Bias: PMOS half of the input switch
 - Seen: a transmission gate at the pin dropped 110 mV at slow_cold through its PMOS alone, against 12 mV through the NMOS.
 - Fix: the PMOS was removed, leaving an 8/0.2 um NMOS switch, which also trims the charge dumped at release.
+
+## Wake-up leans on the reference's recovery
+- Seen: with the bench reference's PMOS devices enlarged from 2/2 um to 8/8 um, to cut the bench's own mismatch, the bias bench read 35 % to 39 % overshoot, 136 ns to 162 ns vbias settling and 81 ns to 92 ns mirror recovery at the three corners.
+- Cause: with the iref pin open in power-down the reference source falls into triode, and its larger capacitance dumps more charge into the pin at release, which the boost timing does not cover.
+- Fix: none yet. The bench keeps the 2/2 um reference of about 1 MOhm, for which wake-up meets its row, and the sensitivity stays listed in the review table. A pin that is held near its working voltage in power-down, without drawing the reference current, would remove it.
