@@ -70,19 +70,18 @@ def static(restart=False):
 
 
 def powerdown_flipped():
-    """The power-down bench with every latch forced at the start to the state opposite to mid-scale."""
+    """The power-down bench with every latch forced at the start to the state opposite to its normal start."""
     lines = (HERE / "powerdown.sp").read_text().splitlines()
-    lines[0] = "Power-down current with the latches started opposite to the states that conversion writes"
+    lines[0] = "Power-down current with every latch started in the state opposite to the normal run"
     lines.insert(1, NOTE)
     lines = [line.replace("../design/", "../../design/").replace(".include include/", ".include ../../benches/include/")
              for line in lines]
-    # Mid-scale (code 128) sets th0 to th7 and clears the rest, so each forced state is that bit inverted.
+    # The logic's outputs start low, so the normal run begins with every latch holding a low input.
     forced = ["* FORCED LATCH STATES"]
     for k in range(CELLS):
-        high, low = ("0", "{vdd}") if k < 8 else ("{vdd}", "0")
         node = f"xdut.xdrivers.xd{k}"
-        forced.append(f".ic v({node}.master)={high} v({node}.masterb)={low} v({node}.slave)={high} v({node}.slaveb)={low}")
-        forced.append(f".ic v(xdut.swp{k})={low} v(xdut.swn{k})={high}")
+        forced.append(f".ic v({node}.master)={{vdd}} v({node}.masterb)=0 v({node}.slave)={{vdd}} v({node}.slaveb)=0")
+        forced.append(f".ic v(xdut.swp{k})=0 v(xdut.swn{k})={{vdd}}")
     at = lines.index("* CONTROL")
     return lines[:at] + forced + [""] + lines[at:]
 

@@ -27,7 +27,7 @@ the test or run that covers it. Results are from the schematic unless a row says
        10 % and 90 % of vdda.
      - ``static`` at three corners; ``test_static_fails_on_one_mid_rail_gate``;
        ``make case-restart`` (``.options itl2=3``).
-     - RESULT_R1
+     - Static on the schematic at typ over two draws: DNL 0.20 to 0.28 LSB, INL 0.20 to 0.21 LSB, level check clean. The mid-rail test fails as it must. The itl2 case is a make target outside CI (see the README).
    * - R2
      - Unit sigma counted at typical without the kit's absolute width and length terms reads
        2.6 % to 3.1 % at slow_cold for a 0.3 to 0.5 um wide MS, and the fixed-seed dnl row at
@@ -36,7 +36,7 @@ the test or run that covers it. Results are from the schematic unless a row says
      - MS sized at slow_cold with all four kit terms: four 0.5/1.3 um devices under a
        1.0/0.5 um MD.
      - ``unit_mc`` (row ``unit_sigma``, 2.2 % at most), then ``dnl`` at slow_cold.
-     - RESULT_R2
+     - Unit sigma 1.57 % to 1.68 % (typ), 1.88 % to 2.01 % (slow_cold), 1.35 % to 1.45 % (fast_hot), two seeds of 200 units each.
    * - R3
      - vbias carries 8 to 17 pF; a diode bank within the supply budget settles it to 0.1 % in
        64 to 95 ns at fast_hot, after the mirror nodes have recovered, so wake-up misses 100 ns.
@@ -45,7 +45,7 @@ the test or run that covers it. Results are from the schematic unless a row says
        rppd and MIM at release.
      - ``wakeup`` at three corners, printing vbias's settling and the mirror recovery;
        ``bias`` at three corners and at fast, 85 C, 1.08 V (``make bias-crossing``).
-     - RESULT_R3
+     - Wake-up 48.8 ns (typ), 45.8 ns (slow_cold), 40.3 ns (fast_hot). The bias bench settles vbias in 44 to 52 ns at the three corners and in 72 ns at ff, 85 C, 1.08 V, with no overshoot. Mirror recovery is 14 to 22 ns, over the 10 ns budget line. Wake-up also depends on the reference source: an 8/8 um reference gave 35 % overshoot (design notes).
    * - R4
      - A deck that starts in power-down never writes the latches, so a symmetric latch can sit at
        its trip point and the power-down figure depends on the solver.
@@ -54,7 +54,7 @@ the test or run that covers it. Results are from the schematic unless a row says
        entered from conversion, and every bench checks the switch gate levels.
      - ``powerdown`` at fast_hot; ``tests/cases/powerdown_flipped.sp`` with the latches forced
        to the opposite states (``make case-flipped``).
-     - RESULT_R4
+     - Power-down 0.607 uA at fast_hot, and 0.604 uA with the latches forced to the opposite states. The goal powerdown_flipped_change_ua bounds the difference at 0.05 uA in CI.
    * - R5
      - A PMOS mirror cannot sink the reference current, and shunting iref to vss in power-down
        leaves a real reference on vdda drawing 10 uA, twice the power-down row.
@@ -62,7 +62,7 @@ the test or run that covers it. Results are from the schematic unless a row says
      - NMOS input diode and NMOS mirror into the PMOS cascode mirror; a series switch opens the
        pin in power-down; the bench reference is a kit PMOS source on vdda.
      - ``powerdown`` at fast_hot; ``bias`` at three corners (pin voltage and bank current).
-     - RESULT_R5
+     - Power-down 0.607 uA at fast_hot with the PMOS reference on vdda. Pin voltage 0.43 V (typ), 0.52 V (slow_cold), 0.35 V (fast_hot).
    * - R6
      - With about 1,500 devices and 150 points a cycle the ramp costs about 22 minutes and CI
        about twice its 30 minute aim.
@@ -70,7 +70,7 @@ the test or run that covers it. Results are from the schematic unless a row says
      - Bank written as kit devices with m, static runs without drivers, every bench timed from
        its log.
      - CPU time of each bench in the README.
-     - RESULT_R6
+     - Met for transients: an explicit maximum step, trtol kept at 7 beside XSPICE (20 in the ramp) and KLU brought the ramp to about 20 minutes. The static DC sweep misses: about 80 % of its codes restart with gmin stepping (design notes), about 5 minutes a draw, so CI is above the 30 minute aim.
    * - R7
      - A dummy TST with gate, drain and source on vss still has an uncontacted middle node, so
        LVS extracts 138 devices that the schematic lacks.
@@ -84,7 +84,7 @@ the test or run that covers it. Results are from the schematic unless a row says
      - minor
      - The drivers' cross-coupled output stage crosses high, so one switch is always on.
      - ``step`` at slow_cold (rows ``tail_msb`` and ``tail_lsb``, 0.3 V at least).
-     - RESULT_R8
+     - Lowest tail 0.445 V (MSB cell) and 0.446 V (1-unit cell) at slow_cold, 0.634 V and 0.637 V at typ, 0.820 V and 0.829 V at fast_hot.
    * - R9
      - The 56 dBc SFDR budget was a median; the worst of 20 draws falls below it in about 29 %
        of seed sets.
@@ -100,7 +100,7 @@ the test or run that covers it. Results are from the schematic unless a row says
      - The bank uses the array's own unit geometry, and the static bench sums the cell currents
        at every corner.
      - Own row ``full_scale``: 306 to 332 uA (318.75 uA within 4 %) from ``static``.
-     - RESULT_S1
+     - Full scale 322.7 uA at typ without mismatch; the bias bench reads 309 uA (slow_cold) to 326 uA (fast_hot). With mismatch, two draws at typ gave 334 and 346 uA, outside the band, mostly from the bias mirror's input pair and the bench reference. That spread has no row yet.
    * - S2
      - The plan made each unit one long MS under a cascode, the conventional source again, so
        the TST technique would surface only at layout.
@@ -108,4 +108,4 @@ the test or run that covers it. Results are from the schematic unless a row says
      - MS is a series stack of four short 0.5/1.3 um devices, five devices a unit and 1,275 in
        the array, with the CPU cost budgeted.
      - ``unit_mc``; CPU time of the ramp in the README.
-     - RESULT_S2
+     - The array has 1,275 devices (255 units of five). Unit sigma as for R2.
