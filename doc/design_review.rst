@@ -54,7 +54,7 @@ the test or run that covers it. Results are from the schematic unless a row says
        entered from conversion, and every bench checks the switch gate levels.
      - ``powerdown`` at fast_hot; ``tests/cases/powerdown_flipped.sp`` with the latches forced
        to the opposite states (``make case-flipped``).
-     - Power-down 0.607 uA at fast_hot, and 0.604 uA with the latches forced to the opposite states. The goal powerdown_flipped_change_ua bounds the difference at 0.05 uA in CI.
+     - Power-down 0.607 uA at fast_hot, and 0.606 uA with every latch forced at the start to the state opposite to the normal run's. The goal powerdown_flipped_change_ua bounds the difference at 0.05 uA in CI.
    * - R5
      - A PMOS mirror cannot sink the reference current, and shunting iref to vss in power-down
        leaves a real reference on vdda drawing 10 uA, twice the power-down row.
