@@ -76,3 +76,8 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Seen: with the bench reference's PMOS devices enlarged from 2/2 um to 8/8 um, to cut the bench's own mismatch, the bias bench read 35 % to 39 % overshoot, 136 ns to 162 ns vbias settling and 81 ns to 92 ns mirror recovery at the three corners.
 - Cause: with the iref pin open in power-down the reference source falls into triode, and its larger capacitance dumps more charge into the pin at release, which the boost timing does not cover.
 - Fix: none yet. The bench keeps the 2/2 um reference of about 1 MOhm, for which wake-up meets its row, and the sensitivity stays listed in the review table. A pin that is held near its working voltage in power-down, without drawing the reference current, would remove it.
+
+## Full scale spreads with mismatch
+- Seen: over the static bench's draws at typ and slow_cold full scale ran from 281 uA to 350 uA, against 318.75 uA within 4 %. Without mismatch it reads 322.7 uA at typ.
+- Cause: the bias mirror's NMOS input devices (2/0.5 um, 1 um2) carry about 4 % current sigma each, so the diode and sink together give near 6 %, and the bench's 2/2 um PMOS reference adds about 3 %. The array units average out, so the gain error comes from the bias alone.
+- Fix: none yet, and the row full_scale_mismatch stays pending. Larger mirror devices add capacitance that the 10 uA must charge at release, so the fix has to be sized against wake-up, and the reference sensitivity above has to be removed first.
