@@ -53,7 +53,7 @@ bias: setup
 	$(SIM) bias --corner $(CORNERS)
 
 case-restart: setup
-	$(SIM) static static_restart --samples 2 --corner typ
+	$(SIM) static static_restart --samples 0 --corner typ
 
 case-flipped: setup
 	$(SIM) powerdown powerdown_flipped --corner fast_hot

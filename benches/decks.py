@@ -32,10 +32,31 @@ def unit_mc():
     return lines
 
 
+HOLD = 10e-9
+EDGE = 100e-12
+
+
+def bit(cell, code):
+    if cell < 15:
+        return int(code // 16 > cell)
+    return (code >> (cell - 15)) & 1
+
+
+def staircase(cell):
+    """PWL points of one cell's data line: code n is held from n * HOLD, with EDGE-long changes."""
+    points = [f"0 {{{bit(cell, 0)}*vdd}}"]
+    for code in range(1, 256):
+        before, after = bit(cell, code - 1), bit(cell, code)
+        if before != after:
+            start = code * HOLD
+            points += [f"{start * 1e9:.1f}n {{{before}*vdd}}", f"{(start + EDGE) * 1e9:.1f}n {{{after}*vdd}}"]
+    return points
+
+
 def static(restart=False):
     up = "../../" if restart else "../"
-    title = ("Static transfer with forced restarts: three iterations at a point before ngspice starts it again" if restart
-             else "Static transfer: every code in one DC sweep, switch gates from kit inverters")
+    title = ("Static transfer as one DC sweep with forced restarts: three iterations at a point before ngspice starts it again"
+             if restart else "Static transfer: every code held in turn, switch gates from kit inverters")
     lines = [title, NOTE, "", *([".options itl2=3", ""] if restart else []),
              "* INCLUDE", f".include {up}design/thinstep_bias.sp", f".include {up}design/thinstep_array.sp",
              f".include {up}design/thinstep_switches.sp", f".include {up}benches/include/reference.sp", "",
@@ -49,19 +70,28 @@ def static(restart=False):
              "xarray 0 vbias", "+ " + " ".join(f"tail{k}" for k in range(CELLS)), "+ thinstep_array",
              "xswitches vload 0", "+ " + " ".join(f"swp{k}" for k in range(CELLS)),
              "+ " + " ".join(f"swn{k}" for k in range(CELLS)), "+ " + " ".join(f"tail{k}" for k in range(CELLS)),
-             "+ outp outn thinstep_switches", "",
-             "* CODE TABLE",
-             "* The code is swept as a voltage, and each cell's bit is taken from it at whole codes.",
-             "vcode code 0 0"]
-    for k in range(15):
-        lines.append(f"bdata{k} data{k} 0 v={{vdd}}*u(floor((v(code)+0.5)/16)-{k}-0.5)")
-    for j in range(4):
-        lines.append(f"bdata{15 + j} data{15 + j} 0 v={{vdd}}*(floor((v(code)+0.5)/{2 ** j})-2*floor((v(code)+0.5)/{2 ** (j + 1)}))")
-    lines += ["", "* GATE DRIVE", "* Kit inverters give the drivers' steady levels with no bistable element in the sweep."]
+             "+ outp outn thinstep_switches", "", "* CODE TABLE"]
+    if restart:
+        lines += ["* The code is swept as a voltage, and each cell's bit is taken from it at whole codes.", "vcode code 0 0"]
+        for k in range(15):
+            lines.append(f"bdata{k} data{k} 0 v={{vdd}}*u(floor((v(code)+0.5)/16)-{k}-0.5)")
+        for j in range(4):
+            lines.append(f"bdata{15 + j} data{15 + j} 0 v={{vdd}}*(floor((v(code)+0.5)/{2 ** j})-2*floor((v(code)+0.5)/{2 ** (j + 1)}))")
+    else:
+        lines += ["* Each code is held 10 ns and read 0.5 ns before the next. A DC sweep restarted about 80 % of",
+                  "* its codes with gmin stepping and lost some draws altogether, so the codes are stepped in time."]
+        for k in range(CELLS):
+            points = staircase(k)
+            lines.append(f"vdata{k} data{k} 0 pwl(")
+            for first in range(0, len(points), 8):
+                lines.append("+ " + " ".join(points[first:first + 8]))
+            lines.append("+ )")
+    lines += ["", "* GATE DRIVE", "* Kit inverters give the drivers' steady levels with no bistable element in the deck."]
     for k in range(CELLS):
         lines += [f"xinvp{k} swp{k} data{k} vdda 0 sg13g2_inv_1", f"xinvn{k} swn{k} swp{k} vdda 0 sg13g2_inv_1"]
     names = ["v(outp)", "v(outn)", "i(vload)"] + [f"v(swp{k})" for k in range(CELLS)] + [f"v(swn{k})" for k in range(CELLS)]
-    lines += ["", "* CONTROL", ".control", "dc vcode 0 255 1", "set wr_singlescale", "set wr_vecnames",
+    analysis = "dc vcode 0 255 1" if restart else f"tran 10p {256 * HOLD * 1e9:.0f}n 0 2n"
+    lines += ["", "* CONTROL", ".control", analysis, "set wr_singlescale", "set wr_vecnames",
               "wrdata static_out.dat " + " ".join(names[:3]),
               "wrdata static_gates_p.dat " + " ".join(names[3:3 + CELLS]),
               "wrdata static_gates_n.dat " + " ".join(names[3 + CELLS:]),

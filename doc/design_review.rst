@@ -23,11 +23,12 @@ the test or run that covers it. Results are from the schematic unless a row says
        on one code with no error printed.
      - serious
      - The static deck drives the switch gates from its code table through kit inverters, with
-       no bistable element in any DC-type analysis. Its post fails a run with a gate between
-       10 % and 90 % of vdda.
+       no bistable element in the deck, and steps the codes in time because the DC sweep
+       restarted most codes (design notes). Its post fails a run with a gate between 10 % and
+       90 % of vdda.
      - ``static`` at three corners; ``test_static_fails_on_one_mid_rail_gate``;
        ``make case-restart`` (``.options itl2=3``).
-     - Static on the schematic at typ over two draws: DNL 0.20 to 0.28 LSB, INL 0.20 to 0.21 LSB, level check clean. The mid-rail test fails as it must. The itl2 case is a make target outside CI (see the README).
+     - Static on the schematic over 20 draws at each corner in CI (README). The mid-rail test fails as it must. The DC sweep with itl2=3 is a make target outside CI and was not run in full this time.
    * - R2
      - Unit sigma counted at typical without the kit's absolute width and length terms reads
        2.6 % to 3.1 % at slow_cold for a 0.3 to 0.5 um wide MS, and the fixed-seed dnl row at

@@ -40,6 +40,22 @@ def test_static_known_transfer(folder, capsys):
     assert float(printed["full_scale_ua"]) == pytest.approx(318.75)
 
 
+def test_static_staircase_read_before_each_change(folder, capsys):
+    time = np.arange(0, 2560e-9 + 1e-12, 0.5e-9)
+    code = np.clip(np.floor(time / 10e-9), 0, 255)
+    levels = -0.32 + 0.64 * code / 255
+    levels[code == 200] += 0.4 * 0.64 / 255
+    write(folder / "static_out.dat", ["time", "v(outp)", "v(outn)", "i(vload)"],
+          [time, VDD - 0.16 + levels / 2, VDD - 0.16 - levels / 2, -318.75e-6 * np.ones_like(time)])
+    for side in "pn":
+        gates = [np.full_like(time, VDD) for _ in range(post.CELLS)]
+        write(folder / f"static_gates_{side}.dat", ["time"] + [f"v(sw{side}{k})" for k in range(post.CELLS)], [time] + gates)
+    post.static()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["dnl_lsb"]) == pytest.approx(0.4, abs=2e-3)
+    assert float(printed["inl_lsb"]) == pytest.approx(0.4, abs=2e-3)
+
+
 def test_static_fails_on_one_mid_rail_gate(folder):
     static_files(folder, -0.32 + 0.64 * np.arange(256) / 255, bad_gate=7)
     with pytest.raises(measure.MeasureError, match="swp7"):

@@ -62,8 +62,15 @@ def unit_mc():
     print(f"worst_step_lsb = {abs(measure.worst(steps)):.4f}")
 
 
+STATIC_HOLD = 10e-9
+
+
 def static():
     data = columns("static_out.dat", "static_gates_*.dat")
+    if "time" in data:
+        # Staircase transient: code n is read 0.5 ns before code n + 1 starts.
+        instants = (np.arange(256) + 1) * STATIC_HOLD - 0.5e-9
+        data = {name: measure.sample(data["time"], value, instants) for name, value in data.items() if name != "time"}
     levels = data["v(outp)"] - data["v(outn)"]
     if len(levels) != 256:
         raise measure.MeasureError(f"the sweep wrote {len(levels)} codes, not 256")

@@ -15,10 +15,10 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Cause: ngspice lowers trtol from 7 to 1 as soon as an XSPICE device is in the deck. Most points then sit in the first nanosecond after each clock edge.
 - Fix: `xtrtol=7` in the sign-off options. The same run took 143 s and 2,720 points, and the 16 sampled output levels agreed with the trtol 1 run within 0.1 uV. The ramp, which reads settled levels only, sets trtol 20 in its own deck: 2,106 points and 76 s for the same stretch, again with the same levels within 0.1 uV.
 
-## Static sweep far over its CPU budget
-- Seen: the 256-code DC sweep of the static bench took about 4.3 s a code, about 18 minutes a run, against 20 seeds at three corners in CI.
-- Cause: about half of the code changes fail to converge from the previous point, and ngspice restarts each of those with dynamic gmin stepping. The kit's PSP models, compiled through OSDI, carry no voltage limiting, so Newton diverges when a switch pair changes over and its high-impedance tail moves. Longer iteration limits did not help, and neither did a make-before-break code table.
-- Fix: the KLU solver (`klu` in the sign-off options). The same 41 codes took 27 s against 175 s with the default sparse solver, and the outputs agreed within 1 nV. The ramp's first 400 ns gave the same 16 levels to 0.1 uV under KLU.
+## Static sweep far over its CPU budget, and lost draws
+- Seen: the 256-code DC sweep of the static bench took about 4.3 s a code, about 18 minutes a draw, against 20 draws at three corners in CI. With KLU it still took 5 to 7 minutes a draw, and 6 of the 60 draws of a full run stopped at a code where gmin stepping, source stepping and the transient fallback all failed.
+- Cause: about 80 % of the code changes fail to converge from the previous point, and ngspice restarts each of those with dynamic gmin stepping. The kit's PSP models, compiled through OSDI, carry no voltage limiting, so Newton diverges when a switch pair changes over and its high-impedance tail moves. Longer iteration limits, looser tolerances, ideal loads, a make-before-break code table and gates ramped through the inverters' supplies did not help.
+- Fix: the KLU solver (`klu` in the sign-off options), which gave the same outputs within 1 nV and cut the DC time sixfold, and a static deck that steps the codes in time. Each code is held 10 ns with 100 ps edges from the code table through the kit inverters and read 0.5 ns before the next, about 200 s a draw with no restart. Over four slow_cold draws it gave DNL within 0.005 LSB and INL within 0.002 LSB of the DC sweep, and it finished the draw that the sweep had lost. The DC sweep stays as the restart case (tests/cases/static_restart.sp, `make case-restart`).
 
 ## Logic in d_cosim stopped at clock breakpoints
 - Seen: under ngspice's defaults (trapezoidal integration, reltol 1e-3) the logic smoke bench stopped with "timestep too small" on the ground branch at a clock edge.
