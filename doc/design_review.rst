@@ -36,8 +36,9 @@ the test or run that covers it. Results are from the schematic unless a row says
      - serious
      - MS sized at slow_cold with all four kit terms: four 0.5/1.3 um devices under a
        1.0/0.5 um MD.
-     - ``unit_mc`` (row ``unit_sigma``, 2.2 % at most), then ``dnl`` at slow_cold.
-     - Unit sigma 1.57 % to 1.68 % (typ), 1.88 % to 2.01 % (slow_cold), 1.35 % to 1.45 % (fast_hot), two seeds of 200 units each.
+     - ``unit_mc`` (row ``unit_sigma``, 2.2 % at most, two seeds at typ in CI; ``make unit-mc``
+       at the three corners), then ``dnl`` at slow_cold.
+     - Unit sigma 1.57 % to 1.68 % (typ), 1.88 % to 2.01 % (slow_cold), 1.35 % to 1.45 % (fast_hot), two seeds of 200 units each from ``signoff sim``. The slow_cold and fast_hot figures are not gated in CI yet.
    * - R3
      - vbias carries 8 to 17 pF; a diode bank within the supply budget settles it to 0.1 % in
        64 to 95 ns at fast_hot, after the mirror nodes have recovered, so wake-up misses 100 ns.
@@ -46,7 +47,7 @@ the test or run that covers it. Results are from the schematic unless a row says
        rppd and MIM at release.
      - ``wakeup`` at three corners, printing vbias's settling and the mirror recovery;
        ``bias`` at three corners and at fast, 85 C, 1.08 V (``make bias-crossing``).
-     - Wake-up 48.8 ns (typ), 45.8 ns (slow_cold), 40.3 ns (fast_hot). The bias bench settles vbias in 44 to 52 ns at the three corners and in 72 ns at ff, 85 C, 1.08 V, with no overshoot. Mirror recovery is 14 to 22 ns, over the 10 ns budget line. Wake-up also depends on the reference source: an 8/8 um reference gave 35 % overshoot (design notes).
+     - Wake-up 48.8 ns (typ), 45.8 ns (slow_cold), 40.3 ns (fast_hot), with mirror recovery of 15.3, 21.5 and 18.2 ns. The bias bench settles vbias in 44 to 52 ns at the three corners and in 72 ns at ff, 85 C, 1.08 V, with no overshoot. Mirror recovery is 14 to 22 ns, over the 10 ns budget line. Wake-up also depends on the reference source: an 8/8 um reference gave 35 % overshoot (design notes).
    * - R4
      - A deck that starts in power-down never writes the latches, so a symmetric latch can sit at
        its trip point and the power-down figure depends on the solver.
@@ -71,7 +72,7 @@ the test or run that covers it. Results are from the schematic unless a row says
      - Bank written as kit devices with m, static runs without drivers, every bench timed from
        its log.
      - CPU time of each bench in the README.
-     - Met for transients: an explicit maximum step, trtol kept at 7 beside XSPICE (20 in the ramp) and KLU brought the ramp to about 20 minutes. The static DC sweep misses: about 80 % of its codes restart with gmin stepping (design notes), about 5 minutes a draw, so CI is above the 30 minute aim.
+     - An explicit maximum step, trtol kept at 7 beside XSPICE (20 in the ramp) and KLU brought the ramp to about 27 minutes on a loaded machine, over the plan's 20. The static bench steps its codes in time at about 200 s a draw, since the DC sweep restarted most codes (design notes). CI time is in the README.
    * - R7
      - A dummy TST with gate, drain and source on vss still has an uncontacted middle node, so
        LVS extracts 138 devices that the schematic lacks.

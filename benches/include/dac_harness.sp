@@ -1,5 +1,5 @@
-* Shared part of the transient testbenches. A deck that includes it drives the nodes
-* clksource, pdsource, rstsource and dsource0 to dsource7 with logic levels on vddd.
+* A deck that includes this drives clksource, pdsource, rstsource and dsource0 to dsource7
+* with logic levels on vddd.
 
 * SUPPLIES
 vdda vdda 0 {vdd}

@@ -1,7 +1,5 @@
-* The thinstep logic in ngspice: RTL in Icarus through d_cosim, kit buffers on vddd at its outputs.
-* Needs the corner parameter vddd, and build/logic/thinstep_logic.vvp from benches/logic/build.sh.
-* Ports: vddd vss clk rst_n d0..d7 th0..th14 bn0..bn3; th and bn are the buffer outputs.
-* The bridges are referred to node 0, so a bench keeps vss at 0 V.
+* The bridges are referred to node 0, so a bench must keep vss at 0 V. The compiled logic
+* comes from benches/logic/build.sh (make logic).
 
 .subckt thinstep_logic_harness vddd vss clk rst_n d0 d1 d2 d3 d4 d5 d6 d7
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14

@@ -26,7 +26,7 @@ figure comes from it. Mismatch figures are the worst of the draws named.
 
 | Row | Specification | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Ramp step error (function_typ, function) | 0.5 LSB at most | 0.0008 LSB | RAMP_SC | RAMP_FH | ramp |
+| Ramp step error (function_typ, function) | 0.5 LSB at most | 0.0008 LSB | 0.0010 LSB | 0.0009 LSB | ramp |
 | DNL, worst code | 0.5 LSB at most | 0.28 LSB (2 draws) | MC_SC | MC_FH | static |
 | INL, endpoint fit | 1.0 LSB at most | 0.21 LSB (2 draws) | MC_SC_INL | MC_FH_INL | static |
 | Wake-up to 0.5 LSB | 100 ns at most | 48.8 ns | 45.8 ns | 40.3 ns | wakeup |
@@ -38,7 +38,8 @@ figure comes from it. Mismatch figures are the worst of the draws named.
 | Full scale, no mismatch (own row) | 306 to 332 uA | 322.7 uA | FS_SC | FS_FH | static |
 | Lowest tail in a step, MSB / 1-unit cell (own rows) | 0.3 V at least | 0.634 / 0.637 V | 0.445 / 0.446 V | 0.820 / 0.829 V | step |
 
-The bias bench at ff, 85 C and 1.08 V settles vbias to 0.2 % in 72 ns, against 44 to 52 ns at
+The ramp runs without mismatch, so its step error shows that every code converts in time, not
+how well the units match. The bias bench at ff, 85 C and 1.08 V settles vbias to 0.2 % in 72 ns, against 44 to 52 ns at
 the three corners. Full scale with mismatch is wider than the band (334 and 346 uA in two draws
 at typ), and that row stays in signoff/pending.
 
@@ -108,7 +109,22 @@ built yet.
 
 ## CPU time
 
-CPU_TABLE
+Each bench run is one ngspice process on one thread. The times below are the wall times of single
+runs inside a whole `signoff run` on this 8-core machine, with eight runs at once, so they are
+close to CPU seconds.
+
+| Bench | Seconds a run | Runs in CI |
+|---|---|---|
+| ramp | 1,600 to 1,690 | 3 |
+| static (codes stepped in time) | about 200 | 60 draws and 3 nominal |
+| wakeup | 154 to 167 | 3 |
+| supply | 125 | 1 |
+| step | 59 to 62 | 3 |
+| powerdown, powerdown_flipped | 34 | 2, and 1 for the planted fault |
+| unit_mc | 5 | 2 |
+| bias (make target) | about 40 | not in CI |
+
+The ramp sets the critical path. CI_TOTAL
 
 ## Documents
 
