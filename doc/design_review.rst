@@ -28,7 +28,7 @@ the test or run that covers it. Results are from the schematic unless a row says
        90 % of vdda.
      - ``static`` at three corners; ``test_static_fails_on_one_mid_rail_gate``;
        ``make case-restart`` (``.options itl2=3``).
-     - Static on the schematic over 20 draws at each corner in CI (README). The mid-rail test fails as it must. The DC sweep with itl2=3 is a make target outside CI and was not run in full this time.
+     - Static over 20 draws at each corner in CI: worst DNL 0.29, 0.35 and 0.25 LSB, worst INL 0.42, 0.51 and 0.35 LSB (typ, slow_cold, fast_hot), level check clean. The mid-rail test fails as it must. The DC sweep with itl2=3 is a make target outside CI and was not run in full this time.
    * - R2
      - Unit sigma counted at typical without the kit's absolute width and length terms reads
        2.6 % to 3.1 % at slow_cold for a 0.3 to 0.5 um wide MS, and the fixed-seed dnl row at
@@ -72,7 +72,7 @@ the test or run that covers it. Results are from the schematic unless a row says
      - Bank written as kit devices with m, static runs without drivers, every bench timed from
        its log.
      - CPU time of each bench in the README.
-     - An explicit maximum step, trtol kept at 7 beside XSPICE (20 in the ramp) and KLU brought the ramp to about 27 minutes on a loaded machine, over the plan's 20. The static bench steps its codes in time at about 200 s a draw, since the DC sweep restarted most codes (design notes). CI time is in the README.
+     - An explicit maximum step, trtol kept at 7 beside XSPICE (20 in the ramp) and KLU brought the ramp to about 27 minutes on a loaded machine, over the plan's 20. The static bench steps its codes in time at about 200 s a draw, since the DC sweep restarted most codes (design notes). The whole CI took 40.6 minutes on 8 cores (300 CPU minutes), above the 30 minute aim.
    * - R7
      - A dummy TST with gate, drain and source on vss still has an uncontacted middle node, so
        LVS extracts 138 devices that the schematic lacks.
@@ -102,7 +102,7 @@ the test or run that covers it. Results are from the schematic unless a row says
      - The bank uses the array's own unit geometry, and the static bench sums the cell currents
        at every corner.
      - Own row ``full_scale``: 306 to 332 uA (318.75 uA within 4 %) from ``static``.
-     - Full scale 322.7 uA at typ without mismatch; the bias bench reads 309 uA (slow_cold) to 326 uA (fast_hot). With mismatch, two draws at typ gave 334 and 346 uA, outside the band, mostly from the bias mirror's input pair and the bench reference. That spread has no row yet.
+     - Full scale without mismatch 322.7 uA (typ), 309.5 uA (slow_cold) and 334.0 uA (fast_hot, over the band). Over the 60 draws it runs from 267 to 359 uA, mostly from the bias mirror's input pair and the bench reference. Both rows are in pending.
    * - S2
      - The plan made each unit one long MS under a cascode, the conventional source again, so
        the TST technique would surface only at layout.

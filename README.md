@@ -21,27 +21,29 @@ bank is built from the same unit, so full scale tracks the array over the corner
 ## Results
 
 All figures come from the schematic (no block is drawn yet) with the kit's estimated wire loads,
-from `signoff sim` runs of the named bench at each corner. The model is not built yet, so no
+from the `signoff run` of `.ci/run` on a clean clone (ramp, static, step, wakeup, supply,
+powerdown, unit_mc) or from `signoff sim` (bias). The model is not built yet, so no
 figure comes from it. Mismatch figures are the worst of the draws named.
 
 | Row | Specification | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Ramp step error (function_typ, function) | 0.5 LSB at most | 0.0008 LSB | 0.0010 LSB | 0.0009 LSB | ramp |
-| DNL, worst code | 0.5 LSB at most | 0.28 LSB (2 draws) | MC_SC | MC_FH | static |
-| INL, endpoint fit | 1.0 LSB at most | 0.21 LSB (2 draws) | MC_SC_INL | MC_FH_INL | static |
+| DNL, worst code | 0.5 LSB at most | 0.29 LSB | 0.35 LSB | 0.25 LSB | static, 20 draws |
+| INL, endpoint fit | 1.0 LSB at most | 0.42 LSB | 0.51 LSB | 0.35 LSB | static, 20 draws |
 | Wake-up to 0.5 LSB | 100 ns at most | 48.8 ns | 45.8 ns | 40.3 ns | wakeup |
 | Full-scale step settling | 12 ns at most | 8.48 ns | 10.17 ns | 7.00 ns | step |
 | Supply current, toggling | 1.0 mA at most | 0.537 mA | | | supply |
 | Power-down current | 5 uA at most (stretch 0.5) | | | 0.607 uA | powerdown |
 | SFDR, worst of 20 draws | 50 dBc at least | not built (model) | | | |
 | Unit current sigma (own row) | 2.2 % at most | 1.68 % | 2.01 % | 1.45 % | unit_mc, 2 seeds of 200 units |
-| Full scale, no mismatch (own row) | 306 to 332 uA | 322.7 uA | FS_SC | FS_FH | static |
+| Full scale, no mismatch (own row) | 306 to 332 uA | 322.7 uA | 309.5 uA | 334.0 uA (missed) | static |
 | Lowest tail in a step, MSB / 1-unit cell (own rows) | 0.3 V at least | 0.634 / 0.637 V | 0.445 / 0.446 V | 0.820 / 0.829 V | step |
 
 The ramp runs without mismatch, so its step error shows that every code converts in time, not
 how well the units match. The bias bench at ff, 85 C and 1.08 V settles vbias to 0.2 % in 72 ns, against 44 to 52 ns at
-the three corners. Full scale with mismatch is wider than the band (334 and 346 uA in two draws
-at typ), and that row stays in signoff/pending.
+the three corners. Full scale misses its own band at fast_hot, and with mismatch it runs from 267 uA to
+359 uA over the 60 draws. Both rows stay in signoff/pending, with their causes in
+doc/design_notes.md.
 
 ## Blocks
 
@@ -124,7 +126,9 @@ close to CPU seconds.
 | unit_mc | 5 | 2 |
 | bias (make target) | about 40 | not in CI |
 
-The ramp sets the critical path. CI_TOTAL
+The ramp sets the critical path. The whole of `.ci/run` on a clean clone took 40.6 minutes of
+wall time and 300 CPU minutes, above the 30 minute aim, mostly in the 63 static runs and the
+three ramps.
 
 ## Documents
 

@@ -78,6 +78,11 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Fix: none yet. The bench keeps the 2/2 um reference of about 1 MOhm, for which wake-up meets its row, and the sensitivity stays listed in the review table. A pin that is held near its working voltage in power-down, without drawing the reference current, would remove it.
 
 ## Full scale spreads with mismatch
-- Seen: over the static bench's draws at typ and slow_cold full scale ran from 281 uA to 350 uA, against 318.75 uA within 4 %. Without mismatch it reads 322.7 uA at typ.
+- Seen: over the static bench's 60 draws full scale ran from 267 uA to 359 uA, against 318.75 uA within 4 %. Without mismatch it reads 322.7 uA at typ.
 - Cause: the bias mirror's NMOS input devices (2/0.5 um, 1 um2) carry about 4 % current sigma each, so the diode and sink together give near 6 %, and the bench's 2/2 um PMOS reference adds about 3 %. The array units average out, so the gain error comes from the bias alone.
 - Fix: none yet, and the row full_scale_mismatch stays pending. Larger mirror devices add capacitance that the 10 uA must charge at release, so the fix has to be sized against wake-up, and the reference sensitivity above has to be removed first.
+
+## Full scale high at fast_hot
+- Seen: without mismatch full scale reads 334.0 uA at fast_hot, over the 332 uA edge of its band, against 322.7 uA at typ.
+- Cause: the array tails sit near 0.82 V at fast_hot while the bank's drain sits at vbias, near 0.5 V, so the array units carry more current than the bank units that set vbias.
+- Fix: none yet, and the row stays pending. A bank whose drain is held at the tail voltage would remove the difference.
