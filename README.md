@@ -35,7 +35,7 @@ figure comes from it. Mismatch figures are the worst of the draws named.
 | Supply current, toggling | 1.0 mA at most | 0.537 mA | | | supply |
 | Power-down current | 5 uA at most (stretch 0.5) | | | 0.607 uA | powerdown |
 | SFDR, worst of 20 draws | 50 dBc at least | not built (model) | | | |
-| Unit current sigma (own row) | 2.2 % at most | 1.68 % | 2.01 % | 1.45 % | unit_mc, 2 seeds of 200 units |
+| Unit current sigma (own row) | 2.2 % at most | 1.68 % | 2.01 % | 1.45 % | unit_mc, 2 seeds of 200 units (typ in CI, the others from `make unit-mc`) |
 | Full scale, no mismatch (own row) | 306 to 332 uA | 322.7 uA | 309.5 uA | 334.0 uA (missed) | static |
 | Lowest tail in a step, MSB / 1-unit cell (own rows) | 0.3 V at least | 0.634 / 0.637 V | 0.445 / 0.446 V | 0.820 / 0.829 V | step |
 
