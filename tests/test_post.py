@@ -17,6 +17,10 @@ def folder(tmp_path, monkeypatch):
     return tmp_path
 
 
+def figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+
+
 def static_files(folder, levels, bad_gate=None):
     code = np.arange(256.0)
     write(folder / "static_out.dat", ["v-sweep", "v(outp)", "v(outn)", "i(vload)"],
@@ -34,7 +38,7 @@ def test_static_known_transfer(folder, capsys):
     levels[128:] += 0.3 * 0.64 / 255
     static_files(folder, levels)
     post.static()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    printed = figures(capsys)
     lsb = (0.64 + 0.3 * 0.64 / 255) / 255
     assert float(printed["dnl_lsb"]) == pytest.approx(abs(0.64 / 255 * 1.3 / lsb - 1), abs=1e-4)
     assert float(printed["full_scale_ua"]) == pytest.approx(318.75)
@@ -51,7 +55,7 @@ def test_static_staircase_read_before_each_change(folder, capsys):
         gates = [np.full_like(time, VDD) for _ in range(post.CELLS)]
         write(folder / f"static_gates_{side}.dat", ["time"] + [f"v(sw{side}{k})" for k in range(post.CELLS)], [time] + gates)
     post.static()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    printed = figures(capsys)
     assert float(printed["dnl_lsb"]) == pytest.approx(0.4, abs=2e-3)
     assert float(printed["inl_lsb"]) == pytest.approx(0.4, abs=2e-3)
 
@@ -93,7 +97,7 @@ def test_step_known_settling(folder, capsys):
     both[after] = -0.32 + (0.32 + 0.32) * np.exp(-(time[after] - 140e-9) / tau_down)
     transient_files(folder, "step", time, VDD - 0.32 + both / 2, VDD - 0.32 - both / 2)
     post.step()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    printed = figures(capsys)
     expected_down = tau_down * np.log(510)
     assert float(printed["settle_ns"]) == pytest.approx(expected_down * 1e9, rel=0.01)
     assert float(printed["settle_up_ns"]) == pytest.approx(tau_up * np.log(510) * 1e9, rel=0.01)
@@ -134,7 +138,7 @@ def wakeup_files(folder, mirror_taus):
 def test_wakeup_known_times(folder, capsys, mirror_taus):
     wakeup_files(folder, mirror_taus)
     post.wakeup()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    printed = figures(capsys)
     assert float(printed["time_ns"]) == pytest.approx(5 * np.log(255), rel=0.01)
     assert float(printed["vbias_settle_ns"]) == pytest.approx(8 * np.log(0.6 / 0.25e-3), rel=0.01)
     assert float(printed["mirror_ns"]) == pytest.approx(6 * np.log(100), rel=0.01)
