@@ -86,3 +86,12 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Seen: without mismatch full scale reads 334.0 uA at fast_hot, over the 332 uA edge of its band, against 322.7 uA at typ.
 - Cause: the array tails sit near 0.82 V at fast_hot while the bank's drain sits at vbias, near 0.5 V, so the array units carry more current than the bank units that set vbias.
 - Fix: none yet, and the row stays pending. A bank whose drain is held at the tail voltage would remove the difference.
+
+## Planted fault aimed at a row that already failed
+- Seen: the first planted fault, a bias mirror ratio of 20 with the bank left at 128 units, was aimed at the full_scale row, which then turned out to miss at fast_hot without any fault.
+- Cause: a fault must turn a passing item into a failing one, and full_scale does not pass at every corner.
+- Fix: the planted fault is now the iref series switch with its gate on vdda, aimed at powerdown_current, which passes at 0.607 uA and reads 10.6 uA with the fault.
+
+## Goal on the power-down case named no figure
+- Seen: the goal comparing the flipped power-down case with the normal one stopped the sign-off run with an error, because the case bench had no row and so was never run.
+- Fix: an own row powerdown_current_flipped runs the case at fast_hot, and the goal compares the two rows' figures (spec.powerdown_current_flipped and spec.powerdown_current).
