@@ -8,6 +8,8 @@ Bias mirror: operation, power-down and wake-up into the real array
 * PARAMETERS
 .param vdd=1.2 vddd=1.2
 .param edge=100p
+* vtail holds every array tail; --at vtail=0.45,0.82 shows the array current's drain dependence.
+.param vtail=0.45
 
 * SUPPLIES
 * vblock feeds the bias block alone, so its current excludes the reference and the array.
@@ -18,7 +20,9 @@ vsup vsup 0 {vdd}
 
 * REFERENCE AND POWER-DOWN
 * pd is high from 50 ns to 300 ns.
-xreference vdda vsup 0 iref thinstep_reference
+* vpin senses the reference current that reaches the pin.
+xreference vdda vsup 0 irefsource thinstep_reference
+vpin irefsource iref 0
 vpd pdsource 0 pwl(0 0 50n 0 {50n+edge} {vddd} 300n {vddd} {300n+edge} 0)
 xdrivepd pd pdsource vddd 0 sg13g2_buf_1
 
@@ -27,12 +31,12 @@ xbias block 0 iref pd vbias thinstep_bias
 xarray 0 vbias
 + tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail
 + thinstep_array
-vtail tail 0 0.45
+vtail tail 0 {vtail}
 xcvbias vbias 0 cparasitic c=300f
 
 * CONTROL
 .control
-save v(pd) v(vddd) v(iref) v(vbias) i(vtail) i(vblock) i(vdda) v(xbias.input) v(xbias.gate) v(xbias.cascode)
+save i(vpin) v(pd) v(vddd) v(iref) v(vbias) i(vtail) i(vblock) i(vdda) v(xbias.input) v(xbias.gate) v(xbias.cascode)
 tran 50p 500n 0 0.5n
 
 * OPERATION AND POWER-DOWN
@@ -45,6 +49,7 @@ meas tran release when pdlevel=0.5 fall=1
 * FINAL VALUES
 let iarray = -i(vtail)
 meas tran ifinal avg iarray from=490n to=500n
+meas tran ipin avg i(vpin) from=490n to=500n
 meas tran input_final avg v(xbias.input) from=490n to=500n
 meas tran gate_final avg v(xbias.gate) from=490n to=500n
 meas tran cascode_final avg v(xbias.cascode) from=490n to=500n
@@ -73,6 +78,7 @@ end
 let array_ua = 1e6*ifinal
 let unit_error_pct = 100*(ifinal/255/1.25e-6 - 1)
 let bias_ua = 1e6*iblock
+let pin_ua = 1e6*ipin
 let pd_ua = -1e6*isupply
 let vbias_settle_ns = 1e9*(settled - release)
 let mirror_ns = 1e9*(mirror_settled - release)
@@ -80,6 +86,7 @@ echo "pin_v = $&pin"
 echo "array_ua = $&array_ua"
 echo "unit_error_pct = $&unit_error_pct"
 echo "bias_ua = $&bias_ua"
+echo "pin_ua = $&pin_ua"
 echo "pd_ua = $&pd_ua"
 echo "vbias_settle_ns = $&vbias_settle_ns"
 echo "overshoot_pct = $&excess"

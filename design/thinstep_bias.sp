@@ -11,7 +11,7 @@ xswitch iref pdb input vss sg13_lv_nmos w=8u l=0.2u ; 12 mV drop at slow_cold, l
 
 * NMOS MIRROR
 * Each side is one self-cascoded stack with a common gate, so the sink keeps the diode's current
-* within about 1 % while its drain moves from 0.33 V (slow_cold) to 0.74 V (fast_hot).
+* within about 1.2 % while its drain moves from 0.25 V (slow_cold) to 0.67 V (fast_hot).
 * A resistor-biased NMOS cascode would double the pin impedance and slow the input node.
 xdiode_top input input diode_mid1 vss sg13_lv_nmos w=32u l=0.3u ; wide and short, holds the drain of the device below nearly constant
 xdiode_mid diode_mid1 input diode_mid2 vss sg13_lv_nmos w=8u l=0.3u ; second cascode stage of the stack
@@ -21,19 +21,21 @@ xsink_mid sink_mid1 input sink_mid2 vss sg13_lv_nmos w=8u l=0.3u ; copy of the d
 xsink_bottom sink_mid2 input vss vss sg13_lv_nmos w=2u l=0.5u ; copy of the diode stack
 
 * PMOS CASCODE MIRROR
-xcascode_bias gate cascode vss rppd w=0.5u l=30.8u ; 16 kOhm, leaves 0.15 V on both main devices so their drains match
+xcascode_bias gate cascode vss rppd w=0.5u l=46.2u ; 24 kOhm, leaves 0.20 to 0.23 V on both main devices, clear of triode, so the output copies the input within 1.2 % while their drains differ by up to 0.4 V
 xinput_main input_source gate vdda vdda sg13_lv_pmos w=4u l=0.3u ; 10 uA, short enough to keep the gate node fast
 xinput_cascode gate cascode input_source vdda sg13_lv_pmos w=4u l=0.2u ; shorter than the main device, keeps the cascode gate node light
 xoutput_main output_source gate vdda vdda sg13_lv_pmos w=4u l=0.3u m=16 ; ratio 16, 160 uA into the bank
 xoutput_cascode vbias cascode output_source vdda sg13_lv_pmos w=4u l=0.2u m=16 ; matches the input cascode
 
 * BANK
-* Array unit geometry with m=128 sets 1.25 uA per unit from 160 uA and gives about 0.9 mS on vbias.
-xbank_drain vbias vbias bank1 vss sg13_lv_nmos w=1.0u l=0.5u m=128 ; array unit MD
-xbank_source1 bank1 vbias bank2 vss sg13_lv_nmos w=0.5u l=1.3u m=128 ; array unit MS
-xbank_source2 bank2 vbias bank3 vss sg13_lv_nmos w=0.5u l=1.3u m=128 ; array unit MS
-xbank_source3 bank3 vbias bank4 vss sg13_lv_nmos w=0.5u l=1.3u m=128 ; array unit MS
-xbank_source4 bank4 vbias vss vss sg13_lv_nmos w=0.5u l=1.3u m=128 ; array unit MS
+* Array unit geometry with m=129 sets 1.24 uA per unit from 160 uA at the bank's drain (vbias).
+* The array tails sit above vbias at typ (0.63 V against 0.55 V), so typ full scale lands on 255 x 1.25 uA.
+* The bank gives about 0.9 mS on vbias.
+xbank_drain vbias vbias bank1 vss sg13_lv_nmos w=1.0u l=0.5u m=129 ; array unit MD
+xbank_source1 bank1 vbias bank2 vss sg13_lv_nmos w=0.5u l=1.3u m=129 ; array unit MS
+xbank_source2 bank2 vbias bank3 vss sg13_lv_nmos w=0.5u l=1.3u m=129 ; array unit MS
+xbank_source3 bank3 vbias bank4 vss sg13_lv_nmos w=0.5u l=1.3u m=129 ; array unit MS
+xbank_source4 bank4 vbias vss vss sg13_lv_nmos w=0.5u l=1.3u m=129 ; array unit MS
 
 * CLAMPS
 xclamp_input input pd vss vss sg13_lv_nmos w=0.5u l=0.5u ; long channel, 4 nA (0.04 % of the input) leakage at fast_hot
@@ -43,7 +45,7 @@ xclamp_vbias vbias pd vss vss sg13_lv_nmos w=2u l=0.13u ; takes the 10 pF on vbi
 * BOOST TIMER
 * The timer node falls from vdda, and the skewed inverter trips near vdda minus a PMOS threshold.
 * The pulse is therefore longer at low supply and slow process, where the mirror also starts later.
-xtimer_resistor pd_delayed timer vss rppd w=0.5u l=80.8u ; 42 kOhm, 14 % below the charge that first overshoots
+xtimer_resistor pd_delayed timer vss rppd w=0.5u l=80.8u ; 42 kOhm; 10 % more overshoots by 0.03 % at fast_hot, 7 % more does not
 xtimer_capacitor timer vss cap_cmim w=13u l=13u ; 0.25 pF, RC about 11 ns
 xdetect_p expired timer vdda vdda sg13_lv_pmos w=2u l=0.13u ; strong side of the skewed inverter
 xdetect_n expired timer vss vss sg13_lv_nmos w=0.15u l=2u ; weak side, raises the trip point

@@ -49,7 +49,7 @@ doc/design_notes.md.
 
 | Block | File | Contents |
 |---|---|---|
-| thinstep_bias | design/thinstep_bias.sp | NMOS input stacks, low-voltage cascode PMOS mirror (ratio 16), bank of 128 TST units, power-down switch and clamps, RC-timed wake-up boost |
+| thinstep_bias | design/thinstep_bias.sp | NMOS input stacks, low-voltage cascode PMOS mirror (ratio 16), bank of 129 TST units, power-down switch and clamps, RC-timed wake-up boost |
 | thinstep_array | design/thinstep_array.sp | 255 TST units in 15 unary cells of 16 and binary cells of 1, 2, 4 and 8, typed out by design/array_netlist.py from design/placement.txt |
 | thinstep_drivers | design/thinstep_drivers.sp | clock buffer and 19 master-slave latch drivers whose cross-coupled output stage crosses near 0.9 of vdda |
 | thinstep_switches | design/thinstep_switches.sp | 19 NMOS pairs with one 0.5 um finger per unit, two 1.00 kOhm rppd loads |
