@@ -28,7 +28,7 @@ the test or run that covers it. Results are from the schematic unless a row says
        90 % of vdda.
      - ``static`` at three corners; ``test_static_fails_on_one_mid_rail_gate``;
        ``make case-restart`` (``.options itl2=3``).
-     - Static over 20 draws at each corner in CI: worst DNL 0.29, 0.35 and 0.25 LSB, worst INL 0.42, 0.51 and 0.35 LSB (typ, slow_cold, fast_hot), level check clean. The mid-rail test fails as it must. The DC sweep with itl2=3 is a make target outside CI and was not run in full this time.
+     - Static over 20 draws at each corner in CI: worst DNL 0.29, 0.35 and 0.25 LSB, worst INL 0.42, 0.51 and 0.36 LSB (typ, slow_cold, fast_hot), level check clean. The mid-rail test fails as it must. The DC sweep with itl2=3 is a make target outside CI and was not run in full this time.
    * - R2
      - Unit sigma counted at typical without the kit's absolute width and length terms reads
        2.6 % to 3.1 % at slow_cold for a 0.3 to 0.5 um wide MS, and the fixed-seed dnl row at
@@ -47,7 +47,7 @@ the test or run that covers it. Results are from the schematic unless a row says
        rppd and MIM at release.
      - ``wakeup`` at three corners, printing vbias's settling and the mirror recovery;
        ``bias`` at three corners and at fast, 85 C, 1.08 V (``make bias-crossing``).
-     - Wake-up 48.8 ns (typ), 45.8 ns (slow_cold), 40.3 ns (fast_hot), with mirror recovery of 15.3, 21.5 and 18.2 ns. The bias bench settles vbias in 44 to 52 ns at the three corners and in 72 ns at ff, 85 C, 1.08 V, with no overshoot. Mirror recovery is 14 to 22 ns, over the 10 ns budget line. Wake-up also depends on the reference source: an 8/8 um reference gave 35 % overshoot (design notes).
+     - Wake-up 51.9 ns (typ), 51.6 ns (slow_cold), 41.1 ns (fast_hot), with mirror recovery of 15.9, 16.3 and 21.1 ns, after the cascode bias resistor went from 16 to 24 kOhm for full scale (S1). The bias bench settles vbias in 45 to 55 ns at the three corners and in 73 ns at ff, 85 C, 1.08 V, with no overshoot. Mirror recovery is 14 to 21 ns, over the 10 ns budget line. Wake-up also depends on the reference source: an 8/8 um reference gave 35 % overshoot (design notes).
    * - R4
      - A deck that starts in power-down never writes the latches, so a symmetric latch can sit at
        its trip point and the power-down figure depends on the solver.
@@ -56,7 +56,7 @@ the test or run that covers it. Results are from the schematic unless a row says
        entered from conversion, and every bench checks the switch gate levels.
      - ``powerdown`` at fast_hot; ``tests/cases/powerdown_flipped.sp`` with the latches forced
        to the opposite states (``make case-flipped``).
-     - Power-down 0.607 uA at fast_hot, and 0.606 uA with every latch forced at the start to the state opposite to the normal run's. The goal powerdown_flipped_change_ua bounds the difference at 0.05 uA in CI.
+     - Power-down 0.602 uA at fast_hot, and 0.602 uA with every latch forced at the start to the state opposite to the normal run's (difference 0.0007 uA). The goal powerdown_flipped_change_ua bounds the difference at 0.05 uA in CI.
    * - R5
      - A PMOS mirror cannot sink the reference current, and shunting iref to vss in power-down
        leaves a real reference on vdda drawing 10 uA, twice the power-down row.
@@ -64,7 +64,7 @@ the test or run that covers it. Results are from the schematic unless a row says
      - NMOS input diode and NMOS mirror into the PMOS cascode mirror; a series switch opens the
        pin in power-down; the bench reference is a kit PMOS source on vdda.
      - ``powerdown`` at fast_hot; ``bias`` at three corners (pin voltage and bank current).
-     - Power-down 0.607 uA at fast_hot with the PMOS reference on vdda. Pin voltage 0.43 V (typ), 0.52 V (slow_cold), 0.35 V (fast_hot).
+     - Power-down 0.602 uA at fast_hot with the PMOS reference on vdda. Pin voltage 0.43 V (typ), 0.51 V (slow_cold), 0.35 V (fast_hot); pin current 9.98, 9.90 and 10.04 uA.
    * - R6
      - With about 1,500 devices and 150 points a cycle the ramp costs about 22 minutes and CI
        about twice its 30 minute aim.
@@ -72,7 +72,7 @@ the test or run that covers it. Results are from the schematic unless a row says
      - Bank written as kit devices with m, static runs without drivers, every bench timed from
        its log.
      - CPU time of each bench in the README.
-     - An explicit maximum step, trtol kept at 7 beside XSPICE (20 in the ramp) and KLU brought the ramp to about 27 minutes on a loaded machine, over the plan's 20. The static bench steps its codes in time at about 200 s a draw, since the DC sweep restarted most codes (design notes). The whole CI took 40.6 minutes on 8 cores (300 CPU minutes), above the 30 minute aim.
+     - An explicit maximum step, trtol kept at 7 beside XSPICE (20 in the ramp) and KLU brought the ramp to about 27 minutes on a loaded machine, over the plan's 20. The static bench steps its codes in time at about 200 s a draw, since the DC sweep restarted most codes (design notes). The whole CI took 40.6 minutes on 8 cores (300 CPU minutes) in one clean-clone run and 58.1 minutes (about 430 CPU minutes) in a later one in which every bench ran 25 % to 70 % longer, above the 30 minute aim either way.
    * - R7
      - A dummy TST with gate, drain and source on vss still has an uncontacted middle node, so
        LVS extracts 138 devices that the schematic lacks.
@@ -86,7 +86,7 @@ the test or run that covers it. Results are from the schematic unless a row says
      - minor
      - The drivers' cross-coupled output stage crosses high, so one switch is always on.
      - ``step`` at slow_cold (rows ``tail_msb`` and ``tail_lsb``, 0.3 V at least).
-     - Lowest tail 0.445 V (MSB cell) and 0.446 V (1-unit cell) at slow_cold, 0.634 V and 0.637 V at typ, 0.820 V and 0.829 V at fast_hot.
+     - Lowest tail 0.446 V (MSB cell) and 0.446 V (1-unit cell) at slow_cold, 0.635 V and 0.638 V at typ, 0.821 V and 0.831 V at fast_hot.
    * - R9
      - The 56 dBc SFDR budget was a median; the worst of 20 draws falls below it in about 29 %
        of seed sets.
@@ -100,9 +100,10 @@ the test or run that covers it. Results are from the schematic unless a row says
        270 uA while every relative row still passes.
      - serious
      - The bank uses the array's own unit geometry, and the static bench sums the cell currents
-       at every corner.
+       at every corner. The PMOS mirror's main devices were moved off the triode edge (24 kOhm
+       cascode bias) and the bank has 129 units, which centres typ on 318.75 uA.
      - Own row ``full_scale``: 306 to 332 uA (318.75 uA within 4 %) from ``static``.
-     - Full scale without mismatch 322.7 uA (typ), 309.5 uA (slow_cold) and 334.0 uA (fast_hot, over the band). Over the 60 draws it runs from 267 to 359 uA, mostly from the bias mirror's input pair and the bench reference. Both rows are in pending.
+     - Full scale without mismatch 319.1 uA (typ), 306.9 uA (slow_cold) and 329.1 uA (fast_hot), met and gated in CI; before the fix 322.7, 309.5 and 334.0 uA. Over the 60 draws it runs from 263.7 to 353.0 uA with 31 draws outside the band, mostly from the bias mirror's input pair and the bench reference; ``full_scale_mismatch`` is in pending.
    * - S2
      - The plan made each unit one long MS under a cascode, the conventional source again, so
        the TST technique would surface only at layout.

@@ -29,20 +29,23 @@ figure comes from it. Mismatch figures are the worst of the draws named.
 |---|---|---|---|---|---|
 | Ramp step error (function_typ, function) | 0.5 LSB at most | 0.0008 LSB | 0.0010 LSB | 0.0009 LSB | ramp |
 | DNL, worst code | 0.5 LSB at most | 0.29 LSB | 0.35 LSB | 0.25 LSB | static, 20 draws |
-| INL, endpoint fit | 1.0 LSB at most | 0.42 LSB | 0.51 LSB | 0.35 LSB | static, 20 draws |
-| Wake-up to 0.5 LSB | 100 ns at most | 48.8 ns | 45.8 ns | 40.3 ns | wakeup |
+| INL, endpoint fit | 1.0 LSB at most | 0.42 LSB | 0.51 LSB | 0.36 LSB | static, 20 draws |
+| Wake-up to 0.5 LSB | 100 ns at most | 51.9 ns | 51.6 ns | 41.1 ns | wakeup |
 | Full-scale step settling | 12 ns at most | 8.48 ns | 10.17 ns | 7.00 ns | step |
-| Supply current, toggling | 1.0 mA at most | 0.537 mA | | | supply |
-| Power-down current | 5 uA at most (stretch 0.5) | | | 0.607 uA | powerdown |
+| Supply current, toggling | 1.0 mA at most | 0.533 mA | | | supply |
+| Power-down current | 5 uA at most (stretch 0.5, missed) | | | 0.602 uA | powerdown |
 | SFDR, worst of 20 draws | 50 dBc at least | not built (model) | | | |
 | Unit current sigma (own row) | 2.2 % at most | 1.68 % | 2.01 % | 1.45 % | unit_mc, 2 seeds of 200 units (typ in CI, the others from `make unit-mc`) |
-| Full scale, no mismatch (own row) | 306 to 332 uA | 322.7 uA | 309.5 uA | 334.0 uA (missed) | static |
-| Lowest tail in a step, MSB / 1-unit cell (own rows) | 0.3 V at least | 0.634 / 0.637 V | 0.445 / 0.446 V | 0.820 / 0.829 V | step |
+| Full scale, no mismatch (own row) | 306 to 332 uA | 319.1 uA | 306.9 uA | 329.1 uA | static |
+| Full scale, 20 draws a corner (own row) | 306 to 332 uA | 281.6 to 345.3 uA | 263.7 to 335.8 uA | 296.0 to 353.0 uA (missed, 31 of 60 outside) | static, 20 draws |
+| Lowest tail in a step, MSB / 1-unit cell (own rows) | 0.3 V at least | 0.635 / 0.638 V | 0.446 / 0.446 V | 0.821 / 0.831 V | step |
 
 The ramp runs without mismatch, so its step error shows that every code converts in time, not
-how well the units match. The bias bench at ff, 85 C and 1.08 V settles vbias to 0.2 % in 72 ns, against 44 to 52 ns at
-the three corners. Full scale misses its own band at fast_hot, and with mismatch it runs from 267 uA to
-359 uA over the 60 draws. Both rows stay in signoff/pending, with their causes in
+how well the units match. The bias bench (`make bias`, `make bias-crossing`) settles vbias to
+0.2 % in 45 to 55 ns at the three corners and in 73 ns at ff, 85 C and 1.08 V. Full scale meets
+its own band at the three corners without mismatch, with 0.9 uA to spare at slow_cold; with
+mismatch it runs from 263.7 uA to 353.0 uA over the 60 draws, mostly from the bias mirror's input
+devices and the bench reference, and that row stays in signoff/pending with its cause in
 doc/design_notes.md.
 
 ## Blocks
@@ -117,18 +120,21 @@ close to CPU seconds.
 
 | Bench | Seconds a run | Runs in CI |
 |---|---|---|
-| ramp | 1,600 to 1,690 | 3 |
-| static (codes stepped in time) | about 200 | 60 draws and 3 nominal |
-| wakeup | 154 to 167 | 3 |
-| supply | 125 | 1 |
-| step | 59 to 62 | 3 |
-| powerdown, powerdown_flipped | 34 | 2, and 1 for the planted fault |
-| unit_mc | 5 | 2 |
-| bias (make target) | about 40 | not in CI |
+| ramp | 2,070 to 2,170 | 3 |
+| static (codes stepped in time) | about 280 | 60 draws and 3 nominal |
+| wakeup | 232 to 272 | 3 |
+| supply | 199 | 1 |
+| step | 99 to 107 | 3 |
+| powerdown, powerdown_flipped | 50 | 2, and 1 for the planted fault |
+| unit_mc | 7 to 9 | 2 |
+| bias (make target) | about 30 | not in CI |
 
-The ramp sets the critical path. The whole of `.ci/run` on a clean clone took 40.6 minutes of
-wall time and 300 CPU minutes, above the 30 minute aim, mostly in the 63 static runs and the
-three ramps.
+The ramp sets the critical path. The whole of `.ci/run` on a clean clone took 58.1 minutes of
+wall time and about 430 CPU minutes, above the 30 minute aim, mostly in the 63 static runs and
+the three ramps. An earlier clean-clone run, before the bias change, took 40.6 minutes and 300
+CPU minutes on this kind of machine; in the later run every bench ran 25 % to 70 % longer,
+the unit Monte Carlo too, which holds no bias block, so the host's speed moves these figures
+as much as the circuit does.
 
 ## Documents
 

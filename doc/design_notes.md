@@ -66,7 +66,7 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 ## Bias: PMOS mirror in triode at slow_cold
 - Seen: unit current 20 % low at slow_cold with 2/0.5 um PMOS devices.
 - Cause: their source-gate voltage reached 0.73 V and pushed the NMOS sink into triode.
-- Fix: wider and shorter PMOS devices at 10 uA each, with a 16 kOhm rppd setting the cascode gate.
+- Fix: wider and shorter PMOS devices at 10 uA each, with a 16 kOhm rppd setting the cascode gate (24 kOhm since; see "Full scale high at fast_hot").
 
 ## Bias: PMOS half of the input switch
 - Seen: a transmission gate at the pin dropped 110 mV at slow_cold through its PMOS alone, against 12 mV through the NMOS.
@@ -78,7 +78,7 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Fix: none yet. The bench keeps the 2/2 um reference of about 1 MOhm, for which wake-up meets its row, and the sensitivity stays listed in the review table. A pin that is held near its working voltage in power-down, without drawing the reference current, would remove it.
 
 ## Full scale spreads with mismatch
-- Seen: over the static bench's 60 draws full scale ran from 267 uA to 359 uA, against 318.75 uA within 4 %. Without mismatch it reads 322.7 uA at typ.
+- Seen: over the static bench's 60 draws full scale ran from 267 uA to 359 uA, against 318.75 uA within 4 %, and from 263.7 uA to 353.0 uA (31 draws outside) after the bias change below. Without mismatch it reads 319.1 uA at typ.
 - Cause: the bias mirror's NMOS input devices (2/0.5 um, 1 um2) carry about 4 % current sigma each, so the diode and sink together give near 6 %, and the bench's 2/2 um PMOS reference adds about 3 %. The array units average out, so the gain error comes from the bias alone.
 - Fix: none yet, and the row full_scale_mismatch stays pending. Larger mirror devices add capacitance that the 10 uA must charge at release, so the fix has to be sized against wake-up, and the reference sensitivity above has to be removed first.
 
