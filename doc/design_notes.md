@@ -85,7 +85,7 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 ## Full scale high at fast_hot
 - Seen: without mismatch full scale read 334.0 uA at fast_hot, over the 332 uA edge of its band, against 322.7 uA at typ and 309.5 uA at slow_cold (static bench, schematic).
 - Cause: four terms, each rising from slow_cold to fast_hot, taken apart with the bias bench (vtail at 0.45 V and 0.82 V, and a sense source on the bank in a scratch copy): the bench reference reaching the pin, 9.90 to 10.04 uA (1.4 %); the NMOS 1:1 mirror, 0.996 to 1.013 (1.7 %), since its sink's drain runs 0.33 to 0.74 V while the pin runs 0.51 to 0.35 V; the PMOS 16:1 mirror, 0.997 to 1.010 (1.3 %), since its main devices sat at 0.15 V, at the triode edge, where an 8.6 mV shift of the cascode sources moved the copy 1 %; and the array against the bank, 0.988 to 1.020 (3.2 %), since the tails run 0.445 to 0.82 V while the bank's drain sits at vbias, 0.60 to 0.50 V.
-- Tried: PMOS cascodes at 0.5 um instead of 0.2 um (0.1 % less spread, 20 ns slower recovery); the NMOS stacks' upper devices at 0.6 um (0.4 % less spread, slow_cold mirror recovery 16 to 31 ns); an NMOS cascode biased by a resistor, at 0.3 um (worse, 1 to 2 % over 0.5 V of drain); MD at 2/1 um in the unit (array term from 3.2 % to 1.75 %, for 48 % more gate capacitance on vbias). None of these was kept.
+- Tried: PMOS cascodes at 0.5 um instead of 0.2 um (0.2 % less spread, vbias settling 19 to 27 ns slower); the NMOS stacks' upper devices at 0.6 um (0.4 % less spread, but with the 24 kOhm resistor below the slow_cold mirror recovery went from 16 to 31 ns); an NMOS cascode biased by a resistor, at 0.3 um (worse, 1.3 to 3 % over 0.5 V of drain); MD at 2/1 um in the unit (array term from 3.2 % to 1.75 %, for 48 % more gate capacitance on vbias). None of these was kept.
 - Fix: the PMOS cascode bias resistor from 16 to 24 kOhm, which gives the main devices 0.20 to 0.23 V and cuts the PMOS term to 0.6 % (the NMOS term, its sink now at 0.25 V at slow_cold, stays at 1.7 %), and a bank of 129 units instead of 128, which centres typ on 255 x 1.25 uA. Static bench, schematic, no mismatch: 319.09, 306.91 and 329.11 uA at typ, slow_cold and fast_hot, so the row is met, with 0.9 uA to spare at slow_cold. Wake-up moved from 48.8, 45.8 and 40.3 ns to 51.9, 51.6 and 41.1 ns (wakeup bench, schematic), and the boost still does not overshoot (timer 7 % longer does not, 10 % longer overshoots by 0.03 % at fast_hot).
 - Left: the array term. A bank whose drain followed the tails would need a level shift and a second loop around vbias, which the plan rules out.
 
