@@ -35,7 +35,7 @@ check-generated:
 	cmp build/generated/placement.txt design/placement.txt
 	cmp build/generated/thinstep_array.sp design/thinstep_array.sp
 	cmp build/generated/benches/unit_mc.sp benches/unit_mc.sp
-	cmp build/generated/benches/static.sp benches/static.sp
+	cmp build/generated/benches/linearity.sp benches/linearity.sp
 	cmp build/generated/tests/cases/static_restart.sp tests/cases/static_restart.sp
 	cmp build/generated/tests/cases/powerdown_flipped.sp tests/cases/powerdown_flipped.sp
 
@@ -44,7 +44,7 @@ sim: setup
 	$(SIM) ramp wakeup step --corner $(CORNER)
 
 mc: setup
-	$(SIM) static --samples $(SEEDS) --corner $(CORNERS)
+	$(SIM) linearity --samples $(SEEDS) --corner $(CORNERS)
 
 unit-mc: setup
 	$(SIM) unit_mc --samples 2 --corner $(CORNERS)
@@ -53,7 +53,7 @@ bias: setup
 	$(SIM) bias --corner $(CORNERS)
 
 case-restart: setup
-	$(SIM) static static_restart --samples 0 --corner typ
+	$(SIM) linearity static_restart --samples 0 --corner typ
 
 case-flipped: setup
 	$(SIM) powerdown powerdown_flipped --corner fast_hot

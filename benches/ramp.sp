@@ -7,9 +7,10 @@ Ramp: codes 0 to 255 at 50 MS/s through the logic
 .include include/dac_harness.sp
 
 * OPTIONS
-.option trtol=20 xtrtol=20
-* The ramp reads settled levels only. Over its first 16 codes trtol 20 gave the same levels as
-* trtol 1 within 0.1 uV with less than half the time points.
+.option trtol=20 xtrtol=20 reltol=3e-3 vntol=1e-5 abstol=1e-10
+* The ramp reads settled levels only, so the tolerances are loose. Against reltol 1e-4 and a
+* 1 ns maximum step they cut the run at typ from about 35 to 11 minutes, and the step error
+* moved from 0.0008 to 0.0034 LSB.
 
 * PARAMETERS
 .param vdd=1.2 vddd=1.2
@@ -37,7 +38,7 @@ save v(outp) v(outn) v(xdut.swp0) v(xdut.swp1) v(xdut.swp2) v(xdut.swp3) v(xdut.
 + v(xdut.swp15) v(xdut.swp16) v(xdut.swp17) v(xdut.swp18) v(xdut.swn0) v(xdut.swn1) v(xdut.swn2) v(xdut.swn3)
 + v(xdut.swn4) v(xdut.swn5) v(xdut.swn6) v(xdut.swn7) v(xdut.swn8) v(xdut.swn9) v(xdut.swn10) v(xdut.swn11)
 + v(xdut.swn12) v(xdut.swn13) v(xdut.swn14) v(xdut.swn15) v(xdut.swn16) v(xdut.swn17) v(xdut.swn18)
-tran 50p 5200n 0 1n
+tran 50p 5200n 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp_out.dat v(outp) v(outn)

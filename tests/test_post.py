@@ -21,57 +21,71 @@ def figures(capsys):
     return dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
 
 
-def static_files(folder, levels, bad_gate=None):
+def linearity_files(folder, levels, bad_gate=None, pin=10e-6):
     code = np.arange(256.0)
-    write(folder / "static_out.dat", ["v-sweep", "v(outp)", "v(outn)", "i(vload)"],
-          [code, VDD - 0.16 + levels / 2, VDD - 0.16 - levels / 2, -318.75e-6 * np.ones(256)])
+    write(folder / "linearity_out.dat", ["v-sweep", "v(outp)", "v(outn)", "i(vload)", "i(vpin)"],
+          [code, VDD - 0.16 + levels / 2, VDD - 0.16 - levels / 2, -318.75e-6 * np.ones(256), pin * np.ones(256)])
     for side in "pn":
         gates = [np.where(code % 2 == 0, 0.0, VDD) for _ in range(post.CELLS)]
         if bad_gate is not None and side == "p":
             gates[bad_gate] = gates[bad_gate].copy()
             gates[bad_gate][100] = VDD / 2
-        write(folder / f"static_gates_{side}.dat", ["v-sweep"] + [f"v(sw{side}{k})" for k in range(post.CELLS)], [code] + gates)
+        write(folder / f"linearity_gates_{side}.dat", ["v-sweep"] + [f"v(sw{side}{k})" for k in range(post.CELLS)], [code] + gates)
 
 
-def test_static_known_transfer(folder, capsys):
+def test_linearity_known_transfer(folder, capsys):
     levels = -0.32 + 0.64 * np.arange(256) / 255
     levels[128:] += 0.3 * 0.64 / 255
-    static_files(folder, levels)
-    post.static()
+    linearity_files(folder, levels)
+    post.linearity()
     printed = figures(capsys)
     lsb = (0.64 + 0.3 * 0.64 / 255) / 255
     assert float(printed["dnl_lsb"]) == pytest.approx(abs(0.64 / 255 * 1.3 / lsb - 1), abs=1e-4)
     assert float(printed["full_scale_ua"]) == pytest.approx(318.75)
+    assert float(printed["pin_ua"]) == pytest.approx(10.0)
 
 
-def test_static_staircase_read_before_each_change(folder, capsys):
-    time = np.arange(0, 2560e-9 + 1e-12, 0.5e-9)
-    code = np.clip(np.floor(time / 10e-9), 0, 255)
+@pytest.mark.parametrize("pin, expected", [(9.5e-6, 318.75 * 10 / 9.5), (10.5e-6, 318.75 * 10 / 10.5)])
+def test_full_scale_against_the_pin_current(folder, capsys, pin, expected):
+    linearity_files(folder, -0.32 + 0.64 * np.arange(256) / 255, pin=pin)
+    post.linearity()
+    assert float(figures(capsys)["full_scale_ua"]) == pytest.approx(expected, rel=1e-4)
+
+
+def test_linearity_fails_without_pin_current(folder):
+    linearity_files(folder, -0.32 + 0.64 * np.arange(256) / 255, pin=-10e-6)
+    with pytest.raises(measure.MeasureError, match="pin"):
+        post.linearity()
+
+
+def test_linearity_staircase_read_before_each_change(folder, capsys):
+    time = np.arange(0, 256 * post.HOLD + 1e-12, 0.5e-9)
+    code = np.clip(np.floor(time / post.HOLD), 0, 255)
     levels = -0.32 + 0.64 * code / 255
     levels[code == 200] += 0.4 * 0.64 / 255
-    write(folder / "static_out.dat", ["time", "v(outp)", "v(outn)", "i(vload)"],
-          [time, VDD - 0.16 + levels / 2, VDD - 0.16 - levels / 2, -318.75e-6 * np.ones_like(time)])
+    write(folder / "linearity_out.dat", ["time", "v(outp)", "v(outn)", "i(vload)", "i(vpin)"],
+          [time, VDD - 0.16 + levels / 2, VDD - 0.16 - levels / 2, -318.75e-6 * np.ones_like(time), 1e-5 * np.ones_like(time)])
     for side in "pn":
         gates = [np.full_like(time, VDD) for _ in range(post.CELLS)]
-        write(folder / f"static_gates_{side}.dat", ["time"] + [f"v(sw{side}{k})" for k in range(post.CELLS)], [time] + gates)
-    post.static()
+        write(folder / f"linearity_gates_{side}.dat", ["time"] + [f"v(sw{side}{k})" for k in range(post.CELLS)], [time] + gates)
+    post.linearity()
     printed = figures(capsys)
     assert float(printed["dnl_lsb"]) == pytest.approx(0.4, abs=2e-3)
     assert float(printed["inl_lsb"]) == pytest.approx(0.4, abs=2e-3)
 
 
-def test_static_fails_on_one_mid_rail_gate(folder):
-    static_files(folder, -0.32 + 0.64 * np.arange(256) / 255, bad_gate=7)
+def test_linearity_fails_on_one_mid_rail_gate(folder):
+    linearity_files(folder, -0.32 + 0.64 * np.arange(256) / 255, bad_gate=7)
     with pytest.raises(measure.MeasureError, match="swp7"):
-        post.static()
+        post.linearity()
 
 
-def test_static_needs_every_code(folder):
-    static_files(folder, -0.32 + 0.64 * np.arange(256) / 255)
-    text = (folder / "static_out.dat").read_text().split("\n")
-    (folder / "static_out.dat").write_text("\n".join(text[:200]) + "\n")
+def test_linearity_needs_every_code(folder):
+    linearity_files(folder, -0.32 + 0.64 * np.arange(256) / 255)
+    text = (folder / "linearity_out.dat").read_text().split("\n")
+    (folder / "linearity_out.dat").write_text("\n".join(text[:200]) + "\n")
     with pytest.raises(measure.MeasureError):
-        post.static()
+        post.linearity()
 
 
 def transient_files(folder, name, time, outp, outn, gate_value=None):

@@ -62,22 +62,31 @@ def unit_mc():
     print(f"worst_step_lsb = {abs(measure.worst(steps)):.4f}")
 
 
-STATIC_HOLD = 10e-9
+# Code table of the linearity sweep, also typed into its deck by benches/decks.py
+HOLD = 10e-9
+EDGE = 100e-12
+READ = 0.5e-9
+REFERENCE = 10e-6
 
 
-def static():
-    data = columns("static_out.dat", "static_gates_*.dat")
+def linearity():
+    data = columns("linearity_out.dat", "linearity_gates_*.dat")
     if "time" in data:
-        # Staircase transient: code n is read 0.5 ns before code n + 1 starts.
-        instants = (np.arange(256) + 1) * STATIC_HOLD - 0.5e-9
+        # Code n is read READ before code n + 1 starts.
+        instants = (np.arange(256) + 1) * HOLD - READ
         data = {name: measure.sample(data["time"], value, instants) for name, value in data.items() if name != "time"}
     levels = data["v(outp)"] - data["v(outn)"]
     if len(levels) != 256:
         raise measure.MeasureError(f"the sweep wrote {len(levels)} codes, not 256")
     check_levels(data, slice(None), supply(), "code")
+    pin = np.mean(data["i(vpin)"])
+    if pin <= 0:
+        raise measure.MeasureError("no reference current flows into the pin")
     print(f"dnl_lsb = {abs(measure.worst(measure.dnl(levels))):.4f}")
     print(f"inl_lsb = {abs(measure.worst(measure.inl(levels))):.4f}")
-    print(f"full_scale_ua = {1e6 * np.mean(np.abs(data['i(vload)'])):.3f}")
+    print(f"pin_ua = {1e6 * pin:.3f}")
+    # Full scale against the reference: the sum of the cell currents scaled to a 10 uA pin current
+    print(f"full_scale_ua = {1e6 * np.mean(np.abs(data['i(vload)'])) * REFERENCE / pin:.3f}")
 
 
 def transient(name):
@@ -163,15 +172,18 @@ def wakeup():
     print(f"mirror_ns = {max(recovery) * 1e9:.3f}")
 
 
-def quiet(name, instant):
+def quiet(name, instant=None):
+    """Checks the switch gates at instant, or at the end of the record."""
     def check():
-        levels_at(transient(name), np.array([instant]))
-        print(f"gates_checked_at_ns = {instant * 1e9:.1f}")
+        data = transient(name)
+        at = data["time"][-1] if instant is None else instant
+        levels_at(data, np.array([at]))
+        print(f"gates_checked_at_ns = {at * 1e9:.1f}")
     return check
 
 
-COMMANDS = {"unit_mc": unit_mc, "static": static, "ramp": ramp, "step": step, "wakeup": wakeup,
-            "supply": quiet("supply", 420e-9 - BEFORE_UPDATE), "powerdown": quiet("powerdown", 300e-9)}
+COMMANDS = {"unit_mc": unit_mc, "linearity": linearity, "ramp": ramp, "step": step, "wakeup": wakeup,
+            "supply": quiet("supply", 420e-9 - BEFORE_UPDATE), "powerdown": quiet("powerdown")}
 
 
 def main(argv=None):

@@ -1,0 +1,61 @@
+"""Linearity bench: the transistor code sweep of one corner and mismatch draw in one ngspice session."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from . import measure, post
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "linearity.sp"
+
+
+def compose(deck, header, netlist):
+    """The deck with signoff's corner header and cells in place of its own copies of the design."""
+    lines = deck.splitlines()
+    if not lines or lines[0].startswith("."):
+        raise measure.MeasureError("the deck has no title line")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words[:1] == [".include"] and len(words) == 2:
+            if "design/" in words[1]:
+                continue
+            line = f".include {(DECK.parent / words[1]).resolve()}"
+        body.append(line)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def environment():
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise measure.MeasureError(f"{missing.args[0]} is not set; run this through signoff") from None
+
+
+def simulate(folder, text):
+    """Runs one ngspice session in folder; fails on a non-zero exit or any error line."""
+    (folder / "linearity_run.sp").write_text(text)
+    with (folder / "linearity_run.log").open("w") as log:
+        result = subprocess.run(["ngspice", "-b", "linearity_run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    errors = [line for line in (folder / "linearity_run.log").read_text().splitlines()
+              if line.lower().startswith("error") or "simulation(s) aborted" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise measure.MeasureError(f"ngspice failed ({result.returncode}): {errors[:1]}")
+
+
+def main():
+    try:
+        folder, header, netlist = environment()
+        simulate(folder, compose(DECK.read_text(), header, netlist))
+        post.linearity()
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
