@@ -7,14 +7,14 @@ SIM = signoff sim $(CONFIG) -j $(JOBS)
 PYTHON ?= python3
 STAMP = build/setup.stamp
 
-.PHONY: setup logic generate check-generated sim mc unit-mc bias bias-crossing case-restart case-flipped test signoff clean
+.PHONY: setup logic generate check-generated sim mc unit-mc bias bias-crossing case-restart case-flipped baseline crossings layout test signoff clean
 
 # SET-UP
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
-setup: $(STAMP) logic
+setup: $(STAMP) logic layout
 
 logic: build/logic/thinstep_logic.vvp
 
@@ -26,9 +26,11 @@ generate:
 	$(PYTHON) design/placement.py
 	$(PYTHON) design/array_netlist.py
 	$(PYTHON) benches/decks.py
+	$(PYTHON) design/baseline/long_netlists.py
+	$(PYTHON) benches/baseline_decks.py
 
 check-generated:
-	rm -rf build/generated && mkdir -p build/generated/benches build/generated/tests/cases
+	rm -rf build/generated && mkdir -p build/generated/benches build/generated/tests/cases build/generated/baseline
 	$(PYTHON) design/placement.py build/generated/placement.txt
 	$(PYTHON) design/array_netlist.py build/generated/placement.txt build/generated/thinstep_array.sp
 	$(PYTHON) benches/decks.py build/generated/benches
@@ -38,6 +40,16 @@ check-generated:
 	cmp build/generated/benches/linearity.sp benches/linearity.sp
 	cmp build/generated/tests/cases/static_restart.sp tests/cases/static_restart.sp
 	cmp build/generated/tests/cases/powerdown_flipped.sp tests/cases/powerdown_flipped.sp
+	$(PYTHON) design/baseline/long_netlists.py build/generated/baseline
+	for name in thinstep_array_long thinstep_bias_long thinstep_core_long; do \
+	  cmp build/generated/baseline/$$name.sp design/baseline/$$name.sp || exit 1; done
+	$(PYTHON) benches/baseline_decks.py build/generated/benches
+	for name in baseline_unit_mc baseline_wakeup baseline_units; do \
+	  cmp build/generated/benches/$$name.sp benches/$$name.sp || exit 1; done
+
+# LAYOUT
+layout: $(STAMP)
+	$(PYTHON) layout/array.py
 
 # SIMULATION
 sim: setup
@@ -60,6 +72,16 @@ case-flipped: setup
 
 bias-crossing: setup
 	$(SIM) bias --corner fast_hot --at vdd=1.08 --at vddd=1.08
+
+# Both arrays are compared as schematics.
+baseline: setup
+	$(SIM) wakeup baseline_wakeup baseline_units --schematic --corner typ
+	$(SIM) unit_mc baseline_unit_mc --schematic --samples 2 --corner slow_cold
+
+CROSSINGS = fast_hot_low,slow_fast_passives,fast_slow_passives,analog_low,analog_high
+crossings: setup
+	signoff sim benches/crossings.toml -j $(JOBS) bias step wakeup linearity --samples 0 --corner $(CROSSINGS)
+	signoff sim benches/crossings.toml -j $(JOBS) unit_mc --samples 2 --corner $(CROSSINGS)
 
 # TESTS AND SIGN-OFF
 test: setup check-generated

@@ -24,27 +24,7 @@ xswitches vdda vss
 + thinstep_switches
 
 * WIRE LOADS
-* Estimates until the array is drawn: vbias runs over the whole 18 x 18 site grid.
-xcvbias vbias vss cparasitic c=300f
-xctail0 tail0 vss cparasitic c=40f
-xctail1 tail1 vss cparasitic c=40f
-xctail2 tail2 vss cparasitic c=40f
-xctail3 tail3 vss cparasitic c=40f
-xctail4 tail4 vss cparasitic c=40f
-xctail5 tail5 vss cparasitic c=40f
-xctail6 tail6 vss cparasitic c=40f
-xctail7 tail7 vss cparasitic c=40f
-xctail8 tail8 vss cparasitic c=40f
-xctail9 tail9 vss cparasitic c=40f
-xctail10 tail10 vss cparasitic c=40f
-xctail11 tail11 vss cparasitic c=40f
-xctail12 tail12 vss cparasitic c=40f
-xctail13 tail13 vss cparasitic c=40f
-xctail14 tail14 vss cparasitic c=40f
-xctail15 tail15 vss cparasitic c=20f
-xctail16 tail16 vss cparasitic c=20f
-xctail17 tail17 vss cparasitic c=20f
-xctail18 tail18 vss cparasitic c=20f
+* The array is drawn and simulated extracted, so only the outputs keep an estimate.
 xcoutp outp vss cparasitic c=100f
 xcoutn outn vss cparasitic c=100f
 .ends thinstep_core
