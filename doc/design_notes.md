@@ -97,3 +97,31 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 ## Goal on the power-down case named no figure
 - Seen: the goal comparing the flipped power-down case with the normal one stopped the sign-off run with an error, because the case bench had no row and so was never run.
 - Fix: an own row powerdown_current_flipped runs the case at fast_hot, and the goal compares the two rows' figures (spec.powerdown_current_flipped and spec.powerdown_current).
+
+## CI far over its CPU budget, and ramps stopped at their time-out
+- Seen: a clean-clone CI took 300 to 430 CPU minutes against an aim of 200, in 63 static runs of 3.3 to 4.7 minutes and three ramps of about 35 minutes. With two other processes on the host, all three ramps reached their 45-minute time-out and printed nothing.
+- Cause: the ramp spends about 270 time points a code, 60 of them after each clock edge, and the static sweep about 28 points a code. Both ran at reltol 1e-4, which the logic benches need and which these two do not, since they read settled levels only.
+- Fix: the ramp sets reltol 3e-3, vntol 10 uV, abstol 0.1 nA and a 4 ns maximum step in its own deck, which cut it to 54 points a period and 642 s at typ on a busy host (step error 0.0034 LSB against 0.0008 LSB before). The linearity deck sets reltol 1e-3, which halved its run (212 s to 111 s at typ, nominal) with DNL, INL and full scale unchanged to four digits. Time-outs are at least twice the measured runs.
+- Tried on the linearity deck at typ, nominal, none kept: holds of 3 ns instead of 10 ns (106 s, and the read levels moved by 0.022 LSB because vbias had not settled), 1 ns edges (159 s), 20 ps edges (more iterations), a breakpoint-free B-source code table (173 s), trapezoidal integration (16,700 Newton iterations against 15,400), a 5 ns maximum step (4 % fewer iterations). The cost is about 15,000 Newton iterations of 8 ms each, mostly at the code changes, where a PWL corner forces a small step that must then grow again.
+- Tried on the ramp over its first 300 ns: trtol 50 and itl4 40 left the points unchanged, and a breakpoint-free clock made of a tanh gave wrong codes, so neither was kept.
+
+## Power-down bench stepping through a stopped clock
+- Seen: with the power-down read moved from 300 ns to 20 us, one run at fast_hot had not finished after 5 CPU minutes.
+- Cause: the stopped clock was a pulse source multiplied by a step, and the pulse source still set a breakpoint at each of its edges, so ngspice stepped finely every 10 ns through the quiet stretch.
+- Fix: the clock of the power-down bench is written out edge by edge, and the run takes about 45 s. The current settles within 1 us at fast_hot (0.590 uA at 300 ns, 0.446 uA at 1 us, 0.447 uA from 3 us on).
+
+## Array layout: Via2 pair too close
+- Seen: the first DRC of the drawn array reported 18 V2.b errors at the vbias strap.
+- Cause: the two Via2 on each vbias line sat 0.4 um apart, which leaves 0.21 um of space against 0.22 um.
+- Fix: the vias are 0.5 um apart, and DRC has been clean since.
+
+## Array layout: wiring loads far over the estimates
+- Seen: the first cut carried 884 fF of wiring on vbias against the 300 fF estimate, and 118 to 178 fF on each unary tail against 40 fF.
+- Cause: each row had its own vbias line, the gate spine was 0.3 um wide, the drain jogs ran over the gates, and the tail tracks sat on a 0.6 um pitch at 0.3 um wide.
+- Fix: rows are mirrored in pairs that share one vbias line and the vss rails, the spine is 0.16 um wide with a pad only at its contact, the jogs run beside the gates, and the tracks sit on a 0.8 um pitch at 0.2 um wide. The extracted array now carries 580 fF on vbias and 66 to 92 fF on each unary tail, still about twice the estimates, and is 14 um shorter.
+- Left: about 123 fF of coupling from vbias to the tails, about 12 fF a unary tail, where the Metal3 tail tracks cross the gate fingers and the vbias lines. A column has too few poly-free positions for its nine tracks. With the extracted array, wake-up, step settling and full scale still meet their rows at the three corners (README).
+
+## TST wakes no faster than a long-channel unit
+- Seen: at typical the DAC woke to 0.5 LSB in 51.9 ns with the TST array and in 46.5 ns with an array of single 0.55/6.0 um units (schematic, `make baseline`). These have the TST's equivalent W/L of 1/10.9 (Analog CMOS Modules Design Automation Using Trapezoidal Associations of Transistors, section 2.1) and the same unit sigma at slow_cold, 1.96 % against 1.97 % over ten seeds. Both share one bias block, with the boost resistor scaled to the charge that each array takes from 0 V. A unit sized instead to carry the TST's current at the same vbias (0.42/6.62 um, 1.95 %) woke in 51.4 ns.
+- Cause: the TST's gate load is its MS devices in triode, 22.7 fF of the unit's 24.7 fF at the operating point, about 8.7 fF/um2 against 3.8 fF/um2 for MD in saturation and 8.2 fF/um2 for a long device. At equal sigma a long unit needs only 2.8 to 3.3 um2, so the TST saves no gate area (1190 um2 on vbias against 1267 and 1068 um2). The equivalent W/L of equations 2.1 to 2.5 also misses the kit's short devices: four 0.5/1.3 um in series carry 23 % less than one 0.5/5.2 um, so the TST bank sits 53 mV higher and needs 2.97 pC from 0 V against 2.75 pC.
+- Kept: the TST, whose output resistance at a 0.63 V tail is 12.0 MOhm against 6.8 MOhm (equal W/L) and 8.1 MOhm (equal current). No change was made to the array.
