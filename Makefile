@@ -7,7 +7,7 @@ SIM = signoff sim $(CONFIG) -j $(JOBS)
 PYTHON ?= python3
 STAMP = build/setup.stamp
 
-.PHONY: setup logic generate check-generated sim mc unit-mc bias bias-crossing case-restart case-flipped baseline crossings layout test signoff clean
+.PHONY: setup logic generate check-generated sim mc unit-mc bias bias-crossing case-restart case-flipped wakeup-cases baseline crossings layout test signoff clean
 
 # SET-UP
 $(STAMP): requirements.txt
@@ -40,6 +40,8 @@ check-generated:
 	cmp build/generated/benches/linearity.sp benches/linearity.sp
 	cmp build/generated/tests/cases/static_restart.sp tests/cases/static_restart.sp
 	cmp build/generated/tests/cases/powerdown_flipped.sp tests/cases/powerdown_flipped.sp
+	for name in wakeup_short wakeup_long wakeup_no_cpin wakeup_large_cpin; do \
+	  cmp build/generated/tests/cases/$$name.sp tests/cases/$$name.sp || exit 1; done
 	$(PYTHON) design/baseline/long_netlists.py build/generated/baseline
 	for name in thinstep_array_long thinstep_bias_long thinstep_core_long; do \
 	  cmp build/generated/baseline/$$name.sp design/baseline/$$name.sp || exit 1; done
@@ -69,6 +71,9 @@ case-restart: setup
 
 case-flipped: setup
 	$(SIM) powerdown powerdown_flipped --corner fast_hot
+
+wakeup-cases: setup
+	$(SIM) wakeup wakeup_short wakeup_long wakeup_no_cpin wakeup_large_cpin --corner $(CORNERS)
 
 bias-crossing: setup
 	$(SIM) bias --corner fast_hot --at vdd=1.08 --at vddd=1.08

@@ -119,8 +119,60 @@ def powerdown_flipped():
     return lines[:at] + forced + [""] + lines[at:]
 
 
+def clock_edges(first, last):
+    """PWL corners of a 50 MHz clock whose rising edges fall at first + k periods up to last."""
+    points, period = [], 20.0
+    rise = first
+    while rise + period / 2 <= last:
+        fall = rise + period / 2
+        points += [f"{rise:g}n 0", f"{{{rise:g}n+edge}} {{vddd}}", f"{fall:g}n {{vddd}}", f"{{{fall:g}n+edge}} 0"]
+        rise += period
+    return points
+
+
+def wakeup_case(title, release, cpin=None, step="0.5n"):
+    """The wake-up bench with pd released at release ns, and the reference's pin capacitance cpin."""
+    lines = (HERE / "wakeup.sp").read_text().splitlines()
+    end = release + 500
+    at = lines.index("* STIMULUS")
+    stop = next(k for k, line in enumerate(lines) if line.startswith("vreset"))
+    clock = ["0 0"] + clock_edges(10, 80) + clock_edges(release + 10, end)
+    stimulus = ["* STIMULUS",
+                f"* Four cycles at code 255, pd high from 100 ns to {release:g} ns, and the clock written out edge by",
+                "* edge, so no source sets breakpoints while it is stopped.", "vclock clksource 0 pwl("]
+    stimulus += ["+ " + " ".join(clock[first:first + 8]) for first in range(0, len(clock), 8)] + ["+ )"]
+    stimulus.append(f"vpd pdsource 0 pwl(0 0 100n 0 {{100n+edge}} {{vddd}} {release:g}n {{vddd}} {{{release:g}n+edge}} 0)")
+    lines = [title, NOTE] + lines[1:at] + stimulus + lines[stop:]
+    lines = [line.replace("../design/", "../../design/").replace(".include include/", ".include ../../benches/include/")
+             for line in lines]
+    lines = [f"tran 50p {end:g}n 0 {step}" if line.startswith("tran ") else line for line in lines]
+    if cpin is not None:
+        # The harness is taken in, so that the reference can be given its own pin capacitance.
+        harness = (HERE / "include" / "dac_harness.sp").read_text().splitlines()
+        reference = "xreference vdda vsup 0 iref thinstep_reference"
+        if harness.count(reference) != 1:
+            raise ValueError("dac_harness.sp: expected one reference line")
+        harness = [f"{reference} cpin={cpin}" if line == reference else line
+                   for line in harness if not line.startswith("* A deck that includes this")
+                   and not line.startswith("* with logic levels")]
+        at = lines.index(".include ../../benches/include/dac_harness.sp")
+        lines = lines[:at] + lines[at + 1:]
+        at = lines.index("* STIMULUS")
+        lines = lines[:at] + harness + [""] + lines[at:]
+    return lines
+
+
+WAKEUP_CASES = {
+    "wakeup_short": ("Wake-up after a 20 ns power-down, vbias not yet discharged", 120),
+    "wakeup_long": ("Wake-up after a 10 us power-down, every floating node settled by leakage", 10100, None, "2n"),
+    "wakeup_no_cpin": ("Wake-up with no capacitance on the reference's output beyond its own device", 400, "0"),
+    "wakeup_large_cpin": ("Wake-up with 0.5 pF on the reference's output", 400, "0.5p"),
+}
+
+
 DECKS = {"unit_mc.sp": unit_mc, "linearity.sp": linearity, "../tests/cases/static_restart.sp": lambda: linearity(restart=True),
-         "../tests/cases/powerdown_flipped.sp": powerdown_flipped}
+         "../tests/cases/powerdown_flipped.sp": powerdown_flipped,
+         **{f"../tests/cases/{name}.sp": (lambda case=case: wakeup_case(*case)) for name, case in WAKEUP_CASES.items()}}
 
 
 if __name__ == "__main__":

@@ -28,7 +28,7 @@ vd7 dsource7 0 pwl(0 0 3n 0 {3n+edge} {vddd})
 
 * CONTROL
 .control
-save v(outp) v(outn) v(xdut.vbias) v(xdut.xbias.input) v(xdut.xbias.gate) v(xdut.xbias.cascode) v(xdut.swp0) v(xdut.swp1) v(xdut.swp2) v(xdut.swp3) v(xdut.swp4) v(xdut.swp5) v(xdut.swp6) v(xdut.swp7)
+save v(outp) v(outn) v(pd) v(xdut.vbias) v(xdut.xbias.input) v(xdut.xbias.gate) v(xdut.xbias.cascode) v(xdut.swp0) v(xdut.swp1) v(xdut.swp2) v(xdut.swp3) v(xdut.swp4) v(xdut.swp5) v(xdut.swp6) v(xdut.swp7)
 + v(xdut.swp8) v(xdut.swp9) v(xdut.swp10) v(xdut.swp11) v(xdut.swp12) v(xdut.swp13) v(xdut.swp14) v(xdut.swp15)
 + v(xdut.swp16) v(xdut.swp17) v(xdut.swp18) v(xdut.swn0) v(xdut.swn1) v(xdut.swn2) v(xdut.swn3) v(xdut.swn4)
 + v(xdut.swn5) v(xdut.swn6) v(xdut.swn7) v(xdut.swn8) v(xdut.swn9) v(xdut.swn10) v(xdut.swn11) v(xdut.swn12)
@@ -36,7 +36,7 @@ save v(outp) v(outn) v(xdut.vbias) v(xdut.xbias.input) v(xdut.xbias.gate) v(xdut
 tran 50p 900n 0 0.5n
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup_out.dat v(outp) v(outn) v(xdut.vbias) v(xdut.xbias.input) v(xdut.xbias.gate) v(xdut.xbias.cascode)
+wrdata wakeup_out.dat v(outp) v(outn) v(pd) v(xdut.vbias) v(xdut.xbias.input) v(xdut.xbias.gate) v(xdut.xbias.cascode)
 wrdata wakeup_gates.dat v(xdut.swp0) v(xdut.swp1) v(xdut.swp2) v(xdut.swp3) v(xdut.swp4) v(xdut.swp5) v(xdut.swp6) v(xdut.swp7)
 + v(xdut.swp8) v(xdut.swp9) v(xdut.swp10) v(xdut.swp11) v(xdut.swp12) v(xdut.swp13) v(xdut.swp14) v(xdut.swp15)
 + v(xdut.swp16) v(xdut.swp17) v(xdut.swp18) v(xdut.swn0) v(xdut.swn1) v(xdut.swn2) v(xdut.swn3) v(xdut.swn4)

@@ -136,13 +136,14 @@ def test_ramp_known_step(folder, capsys):
     assert float(out.split("= ")[1]) == pytest.approx(1.5 * 2.5e-3 / lsb - 1, abs=1e-3)
 
 
-def wakeup_files(folder, mirror_taus):
-    time = np.linspace(0, 900e-9, 90001)
-    after = np.clip(time - 400e-9, 0, None)
-    rising = lambda final, tau: np.where(time < 400e-9, 0.0, final * (1 - np.exp(-after / tau)))
+def wakeup_files(folder, mirror_taus, release=400e-9):
+    time = np.linspace(0, release + 500e-9, 90001)
+    after = np.clip(time - release, 0, None)
+    rising = lambda final, tau: np.where(time < release, 0.0, final * (1 - np.exp(-after / tau)))
     level = rising(0.32, 5e-9)
-    write(folder / "wakeup_out.dat", ["time", "v(outp)", "v(outn)", "v(xdut.vbias)"] + post.MIRROR_NODES,
-          [time, VDD - 0.16 + level / 2, VDD - 0.16 - level / 2, rising(0.6, 8e-9)]
+    pd = np.where((time > 100e-9) & (time < release), VDD, 0.0)
+    write(folder / "wakeup_out.dat", ["time", "v(outp)", "v(outn)", "v(pd)", "v(xdut.vbias)"] + post.MIRROR_NODES,
+          [time, VDD - 0.16 + level / 2, VDD - 0.16 - level / 2, pd, rising(0.6, 8e-9)]
           + [rising(0.5, tau) for tau in mirror_taus])
     gates = [np.full_like(time, VDD) for _ in range(2 * post.CELLS)]
     write(folder / "wakeup_gates.dat", ["time"] + post.gate_names("xdut."), [time] + gates)
@@ -158,12 +159,31 @@ def test_wakeup_known_times(folder, capsys, mirror_taus):
     assert float(printed["mirror_ns"]) == pytest.approx(6 * np.log(100), rel=0.01)
 
 
+@pytest.mark.parametrize("release", [150e-9, 10.1e-6])
+def test_wakeup_times_from_the_release_of_pd(folder, capsys, release):
+    wakeup_files(folder, (2e-9, 3e-9, 6e-9), release)
+    post.wakeup()
+    printed = figures(capsys)
+    assert float(printed["release_ns"]) == pytest.approx(release * 1e9, abs=0.05)
+    assert float(printed["time_ns"]) == pytest.approx(5 * np.log(255), rel=0.02)
+
+
 def test_wakeup_needs_mirror_nodes(folder):
     wakeup_files(folder, (2e-9, 3e-9, 6e-9))
     path = folder / "wakeup_out.dat"
     table = np.loadtxt(path, skiprows=1)
-    write(path, ["time", "v(outp)", "v(outn)", "v(xdut.vbias)"], [table[:, k] for k in range(4)])
+    write(path, ["time", "v(outp)", "v(outn)", "v(pd)", "v(xdut.vbias)"], [table[:, k] for k in range(5)])
     with pytest.raises(measure.MeasureError, match="xbias"):
+        post.wakeup()
+
+
+def test_wakeup_needs_a_release(folder):
+    wakeup_files(folder, (2e-9, 3e-9, 6e-9))
+    path = folder / "wakeup_out.dat"
+    table = np.loadtxt(path, skiprows=1)
+    table[:, 3] = VDD
+    write(path, ["time", "v(outp)", "v(outn)", "v(pd)", "v(xdut.vbias)"] + post.MIRROR_NODES, [table[:, k] for k in range(8)])
+    with pytest.raises(measure.MeasureError, match="released"):
         post.wakeup()
 
 

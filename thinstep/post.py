@@ -150,9 +150,23 @@ def step():
 MIRROR_NODES = ["v(xdut.xbias.input)", "v(xdut.xbias.gate)", "v(xdut.xbias.cascode)"]
 
 
+def release_instant(time, pd):
+    """The last fall of pd through half its highest level."""
+    time, pd = np.asarray(time, dtype=float), np.asarray(pd, dtype=float)
+    high = pd > pd.max() / 2
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    if pd.max() <= 0 or len(falls) == 0:
+        raise measure.MeasureError("pd is never released")
+    k = falls[-1]
+    return float(time[k] + (pd.max() / 2 - pd[k]) / (pd[k + 1] - pd[k]) * (time[k + 1] - time[k]))
+
+
 def wakeup():
     data = transient("wakeup")
-    release, end = 400e-9, data["time"][-1]
+    if "v(pd)" not in data:
+        raise measure.MeasureError("v(pd) was not written")
+    release, end = release_instant(data["time"], data["v(pd)"]), data["time"][-1]
+    print(f"release_ns = {release * 1e9:.3f}")
     levels_at(data, np.array([end]))
     final = differential(data)[-1]
     if final <= 0:
