@@ -7,7 +7,7 @@ SIM = signoff sim $(CONFIG) -j $(JOBS)
 PYTHON ?= python3
 STAMP = build/setup.stamp
 
-.PHONY: setup logic generate check-generated sim mc unit-mc bias bias-crossing case-restart case-flipped wakeup-cases baseline crossings layout test signoff clean
+.PHONY: setup logic generate check-generated sim mc unit-mc bias bias-crossing case-restart case-flipped wakeup-cases full-scale-draws baseline crossings layout test signoff clean
 
 # SET-UP
 $(STAMP): requirements.txt
@@ -74,6 +74,10 @@ case-flipped: setup
 
 wakeup-cases: setup
 	$(SIM) wakeup wakeup_short wakeup_long wakeup_no_cpin wakeup_large_cpin --corner $(CORNERS)
+
+# An operating point a draw, within 0.2 uA of the linearity bench at nominal.
+full-scale-draws: setup
+	signoff sim benches/full_scale.toml -j $(JOBS) full_scale_op --samples 20 --corner $(CORNERS)
 
 bias-crossing: setup
 	$(SIM) bias --corner fast_hot --at vdd=1.08 --at vddd=1.08

@@ -6,6 +6,7 @@ DECK = """Linearity title
 * INCLUDE
 .include ../design/thinstep_bias.sp
 .include ../benches/include/reference.sp
+.param vdd=1.2 period=20n
 vdda vdda 0 {vdd}
 """
 
@@ -16,6 +17,23 @@ def test_compose_puts_signoff_cells_in_place_of_the_design():
     assert not any("design/" in line for line in text)
     assert f".include {linearity.ROOT / 'benches' / 'include' / 'reference.sp'}" in text
     assert text[-1] == "vdda vdda 0 {vdd}"
+    assert ".param vdd=1.2 period=20n" in text
+
+
+def test_compose_drops_the_deck_value_of_a_corner_parameter():
+    text = linearity.compose(DECK, "h", "n", {"vdd", "vddd"}).splitlines()
+    assert ".param period=20n" in text
+    assert not any("vdd=1.2" in line for line in text)
+
+
+def test_compose_drops_a_param_line_left_empty():
+    text = linearity.compose(DECK.replace(" period=20n", ""), "h", "n", {"vdd"}).splitlines()
+    assert not any(line.startswith(".param") for line in text)
+
+
+def test_parameter_names_of_a_header():
+    header = ".lib models mos_ss\n.temp -40\n.param vdd=1.08\n.param VDDD=1.32 seed = 3\n"
+    assert linearity.parameter_names(header) == {"vdd", "vddd", "seed"}
 
 
 def test_compose_needs_a_title():
@@ -40,3 +58,11 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
     (tmp_path / "ngspice").chmod(0o755)
     with pytest.raises(measure.MeasureError, match="ngspice failed"):
         linearity.simulate(tmp_path, "title\n.end\n")
+
+
+def test_header_without_vdd_fails(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert linearity.main() == 1

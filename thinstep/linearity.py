@@ -1,6 +1,7 @@
 """Linearity bench: the transistor code sweep of one corner and mismatch draw in one ngspice session."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,8 +12,24 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "linearity.sp"
 
 
-def compose(deck, header, netlist):
-    """The deck with signoff's corner header and cells in place of its own copies of the design."""
+ASSIGNMENT = re.compile(r"(\w+)\s*=")
+
+
+def parameter_names(text):
+    """Names assigned on the .param lines of a header."""
+    names = set()
+    for line in text.splitlines():
+        if line.split()[:1] == [".param"]:
+            names.update(name.lower() for name in ASSIGNMENT.findall(line))
+    return names
+
+
+def compose(deck, header, netlist, corner_parameters=()):
+    """The deck with signoff's corner header and cells in place of its own copies of the design.
+
+    The deck's own values of the corner's parameters are dropped, because a later .param would
+    override the header's (vdd of the corner).
+    """
     lines = deck.splitlines()
     if not lines or lines[0].startswith("."):
         raise measure.MeasureError("the deck has no title line")
@@ -23,6 +40,12 @@ def compose(deck, header, netlist):
             if "design/" in words[1]:
                 continue
             line = f".include {(DECK.parent / words[1]).resolve()}"
+        if words[:1] == [".param"]:
+            kept = [word for word in words[1:] if "=" not in word
+                    or word.split("=")[0].lower() not in corner_parameters]
+            if not kept:
+                continue
+            line = " ".join([".param", *kept])
         body.append(line)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
@@ -49,7 +72,13 @@ def simulate(folder, text):
 def main():
     try:
         folder, header, netlist = environment()
-        simulate(folder, compose(DECK.read_text(), header, netlist))
+        try:
+            corner_parameters = parameter_names(Path(header).read_text())
+        except OSError as error:
+            raise measure.MeasureError(f"cannot read the corner header: {error}") from None
+        if "vdd" not in corner_parameters:
+            raise measure.MeasureError("the corner header sets no vdd")
+        simulate(folder, compose(DECK.read_text(), header, netlist, corner_parameters))
         post.linearity()
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

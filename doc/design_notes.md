@@ -80,7 +80,12 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 ## Full scale spreads with mismatch
 - Seen: over the static bench's 60 draws full scale ran from 267 uA to 359 uA, against 318.75 uA within 4 %, and from 263.7 uA to 353.0 uA (31 draws outside) after the bias change below. Without mismatch it reads 319.1 uA at typ.
 - Cause: the bias mirror's NMOS input devices (2/0.5 um, 1 um2) carry about 4 % current sigma each, so the diode and sink together give near 6 %, and the bench's 2/2 um PMOS reference adds about 3 %. The array units average out, so the gain error comes from the bias alone.
-- Fix: none yet, and the row full_scale_mismatch stays pending. Larger mirror devices add capacitance that the 10 uA must charge at release, so the fix has to be sized against wake-up, and the reference sensitivity above has to be removed first.
+- Fix: full scale is now stated against the measured pin current, which removes the bench reference's own spread. Against the pin, on the extracted array at each corner's own supply, the 20 draws still run from 281.6 to 343.5 uA at typ, 265.9 to 337.6 uA at slow_cold and 294.4 to 349.5 uA at fast_hot (`make full-scale-draws`, an operating point of bias, array and switches a draw, within 0.2 uA of the linearity bench at nominal). In scratch copies with the kit's mismatch switched off in all but one group (mm_ok=0), typ leaves a sigma of 16.4 uA from the NMOS mirror alone, 7.5 uA from the PMOS mirror, 1.05 uA from the bank and 0.26 uA from the array. Every device of the NMOS stacks sets the current, so enlarging only the bottom one left 11 to 13 uA.
+- Tried, none kept (20 draws at each corner, wake-up on the extracted array):
+  - NMOS stacks 32/0.3, 8/0.3 um over four 4/1 um devices: 306 to 326, 294 to 319 and 315 to 333 uA; wake-up 72, 80 and 72 ns, which would take the 0 pF reference case (82.8 ns at fast_hot) past 100 ns.
+  - NMOS stacks 48/1.5, 12/1.5, 6/6 um and PMOS main devices 24/1.8 um: sigma 2.5 to 3.1 uA, 312.1 to 322.4, 303.1 to 314.9 and 318.9 to 328.1 uA, so slow_cold still misses by 2.9 uA; the gate area on the two 10 uA nodes grows from 46 to 986 um2 and wake-up from 52 to 420 ns.
+  - The same with the mirror gates held through power-down by switches at the stack sources or drains instead of clamped: 240 to 270 ns, and 160 to 173 ns with 16/1.2 um PMOS devices. Cutting the drains moves the channel charge under the held gates (the cascode node falls by 0.33 to 0.47 V), and the PMOS gate then recovers with a time constant of about 30 ns.
+- Left: the row stays pending. Below 2 uA of sigma at slow_cold the 16-fold PMOS gate and the NMOS stacks need several hundred um2 of gate on nodes that the 10 uA must charge at release, which no variant did within 100 ns. A larger current on the PMOS gate, the ratio of 16 moved off the 10 uA node, or a full-scale trim would each change the plan. The tails also sit 0.15 V below the bank's drain at slow_cold and 0.09 and 0.34 V above it at typ and fast_hot, which at 25 uA/V (12 MOhm a unit) moves the nominal by -5.8 and +4.4 uA. A diode-connected bank cannot put its drain above its gate, and a follower from a replica switch runs out of supply at 1.08 V.
 
 ## Full scale high at fast_hot
 - Seen: without mismatch full scale read 334.0 uA at fast_hot, over the 332 uA edge of its band, against 322.7 uA at typ and 309.5 uA at slow_cold (static bench, schematic).
@@ -122,6 +127,12 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Left: about 123 fF of coupling from vbias to the tails, about 12 fF a unary tail, where the Metal3 tail tracks cross the gate fingers and the vbias lines. A column has too few poly-free positions for its nine tracks. With the extracted array, wake-up, step settling and full scale still meet their rows at the three corners (README).
 
 ## TST wakes no faster than a long-channel unit
-- Seen: at typical the DAC woke to 0.5 LSB in 51.9 ns with the TST array and in 46.5 ns with an array of single 0.55/6.0 um units (schematic, `make baseline`). These have the TST's equivalent W/L of 1/10.9 (Analog CMOS Modules Design Automation Using Trapezoidal Associations of Transistors, section 2.1) and the same unit sigma at slow_cold, 1.96 % against 1.97 % over ten seeds. Both share one bias block, with the boost resistor scaled to the charge that each array takes from 0 V. A unit sized instead to carry the TST's current at the same vbias (0.42/6.62 um, 1.95 %) woke in 51.4 ns.
+- Seen: at typical the DAC woke to 0.5 LSB in 48.6 ns with the TST array and in 42.0 ns with an array of single 0.55/6.0 um units (`make baseline`, both arrays as schematics without wiring loads). With the earlier estimated wiring loads in the core the two read 51.9 and 46.5 ns. These have the TST's equivalent W/L of 1/10.9 (Analog CMOS Modules Design Automation Using Trapezoidal Associations of Transistors, section 2.1) and the same unit sigma at slow_cold, 1.96 % against 1.97 % over ten seeds. Both share one bias block, with the boost resistor scaled to the charge that each array takes from 0 V. A unit sized instead to carry the TST's current at the same vbias (0.42/6.62 um, 1.95 %) woke in 51.4 ns with the estimated loads.
 - Cause: the TST's gate load is its MS devices in triode, 22.7 fF of the unit's 24.7 fF at the operating point, about 8.7 fF/um2 against 3.8 fF/um2 for MD in saturation and 8.2 fF/um2 for a long device. At equal sigma a long unit needs only 2.8 to 3.3 um2, so the TST saves no gate area (1190 um2 on vbias against 1267 and 1068 um2). The equivalent W/L of equations 2.1 to 2.5 also misses the kit's short devices: four 0.5/1.3 um in series carry 23 % less than one 0.5/5.2 um, so the TST bank sits 53 mV higher and needs 2.97 pC from 0 V against 2.75 pC.
 - Kept: the TST, whose output resistance at a 0.63 V tail is 12.0 MOhm against 6.8 MOhm (equal W/L) and 8.1 MOhm (equal current). No change was made to the array.
+
+## Linearity bench at 1.2 V at every corner
+- Seen: at the crossings, the linearity bench gave the same full scale at fast_hot_low (1.08 V) as at fast_hot (1.32 V), 324.71 uA, and the same at analog_low and analog_high as at typ.
+- Cause: the command composes its deck from signoff's corner header and the deck, and the deck's own `.param vdd=1.2` came after the header's value and overrode it. Decks run by signoff itself were not affected, because signoff sets the corner's parameters again after the deck's.
+- Fix: the command drops the deck's own values of every parameter that the header sets, and fails when the header sets no vdd. Every linearity figure at slow_cold and fast_hot was run again.
+
