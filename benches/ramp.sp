@@ -7,10 +7,12 @@ Ramp: codes 0 to 255 at 50 MS/s through the logic
 .include include/dac_harness.sp
 
 * OPTIONS
-.option trtol=20 xtrtol=20 reltol=3e-3 vntol=1e-5 abstol=1e-10
+.option reltol=3e-3 vntol=1e-5 abstol=1e-10
 * The ramp reads settled levels only, so the tolerances are loose. Against reltol 1e-4 and a
-* 1 ns maximum step they cut the run at typ from about 35 to 11 minutes, and the step error
-* moved from 0.0008 to 0.0034 LSB.
+* 1 ns maximum step (about 36 minutes a corner) the 256 read levels agree within 0.0016 LSB,
+* and the step error moves from 0.0010 to 0.0021 LSB at typ and from 0.0011 to 0.0027 LSB at
+* slow_cold. A run takes 909 s at typ, 906 s at slow_cold and 789 s at fast_hot on a shared
+* host, at 47 to 52 points a period.
 
 * PARAMETERS
 .param vdd=1.2 vddd=1.2
@@ -38,6 +40,11 @@ save v(outp) v(outn) v(xdut.swp0) v(xdut.swp1) v(xdut.swp2) v(xdut.swp3) v(xdut.
 + v(xdut.swp15) v(xdut.swp16) v(xdut.swp17) v(xdut.swp18) v(xdut.swn0) v(xdut.swn1) v(xdut.swn2) v(xdut.swn3)
 + v(xdut.swn4) v(xdut.swn5) v(xdut.swn6) v(xdut.swn7) v(xdut.swn8) v(xdut.swn9) v(xdut.swn10) v(xdut.swn11)
 + v(xdut.swn12) v(xdut.swn13) v(xdut.swn14) v(xdut.swn15) v(xdut.swn16) v(xdut.swn17) v(xdut.swn18)
+* With the bridges in the circuit ngspice takes trtol from the xtrtol variable, which the
+* sign-off options set to 7 before this deck is read, so trtol and xtrtol on the .option line
+* have no effect. Keep it at 10 or below, because from 20 up the run stops with a timestep
+* too small (typ at 1.40 us, slow_cold at 3.49 us).
+set xtrtol=10
 tran 50p 5200n 0 4n
 set wr_singlescale
 set wr_vecnames

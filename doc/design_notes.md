@@ -136,3 +136,9 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Cause: the command composes its deck from signoff's corner header and the deck, and the deck's own `.param vdd=1.2` came after the header's value and overrode it. Decks run by signoff itself were not affected, because signoff sets the corner's parameters again after the deck's.
 - Fix: the command drops the deck's own values of every parameter that the header sets, and fails when the header sets no vdd. Every linearity figure at slow_cold and fast_hot was run again.
 
+## Ramp over 10 minutes a run
+- Seen: with the extracted array the ramp took 943 s at typ and fast_hot and over 1,000 s at slow_cold on a shared host, against 10 minutes a run, and its 25-minute time-out was no longer twice the run.
+- Cause: the time follows the number of time points, about 60 ms each with 4.8 Newton iterations, quiet points included. The four clock-edge breakpoints of a period and the step growth after them take about 20 of the 52 points a period, and 600 s allows about 38. The deck's trtol and xtrtol options had no effect, because with the logic's bridges in the circuit ngspice reads trtol from the xtrtol variable, which the sign-off options set to 7 before the deck.
+- Tried over the first 1,000 ns, against a reference at reltol 1e-4 and a 1 ns maximum step: xtrtol 20, 30 and 50 (timestep too small at typ at 1.40 us and at slow_cold at 3.49 us, 911 ns and 310 ns), itl4 40, gmin 1e-10, gear order 3, a 10 ns maximum step, looser vntol and abstol (3 % fewer iterations), trapezoidal integration with reltol 1e-2 (levels 0.018 LSB off), chgtol 1e-12 (wrong output), clock and data edges of 1 ns (wrong codes) and 2 ns (code 32 0.29 LSB off).
+- Fix: `set xtrtol=10` in the control block, 909, 906 and 789 s at typ, slow_cold and fast_hot, read levels within 0.0016 LSB of the reference, and a 40-minute time-out. The 10-minute run is not met.
+
