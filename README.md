@@ -20,48 +20,126 @@ bank is built from the same unit, so full scale tracks the array over the corner
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet) with the kit's estimated wire loads,
-from the `signoff run` of `.ci/run` on a clean clone (ramp, static, step, wakeup, supply,
-powerdown, unit_mc) or from `signoff sim` (bias). The model is not built yet, so no
-figure comes from it. Mismatch figures are the worst of the draws named.
+The source array is drawn and extracted (capacitance only), and every bench of the whole DAC
+simulates that extracted array; the bias block, drivers and switches are schematics, with an
+estimated 100 fF of wiring on each output. Unless a section says otherwise, the figures come from
+the `signoff run` steps of a clean-clone `.ci/run` of 2026-12-25 on commit 4cb3706, whose
+circuits, benches and scripts are those of this commit ("extracted array" in the View column).
+The model is not built yet, so no figure comes from it. Mismatch figures are the worst of the
+draws named.
 
-| Row | Specification | typ | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| Ramp step error (function_typ, function) | 0.5 LSB at most | 0.0008 LSB | 0.0010 LSB | 0.0009 LSB | ramp |
-| DNL, worst code | 0.5 LSB at most | 0.29 LSB | 0.35 LSB | 0.25 LSB | static, 20 draws |
-| INL, endpoint fit | 1.0 LSB at most | 0.42 LSB | 0.51 LSB | 0.36 LSB | static, 20 draws |
-| Wake-up to 0.5 LSB | 100 ns at most | 51.9 ns | 51.6 ns | 41.1 ns | wakeup |
-| Full-scale step settling | 12 ns at most | 8.48 ns | 10.17 ns | 7.00 ns | step |
-| Supply current, toggling | 1.0 mA at most | 0.533 mA | | | supply |
-| Power-down current | 5 uA at most (stretch 0.5, missed) | | | 0.602 uA | powerdown |
-| SFDR, worst of 20 draws | 50 dBc at least | not built (model) | | | |
-| Unit current sigma (own row) | 2.2 % at most | 1.68 % | 2.01 % | 1.45 % | unit_mc, 2 seeds of 200 units (typ in CI, the others from `make unit-mc`) |
-| Full scale, no mismatch (own row) | 306 to 332 uA | 319.1 uA | 306.9 uA | 329.1 uA | static |
-| Full scale, 20 draws a corner (own row) | 306 to 332 uA | 281.6 to 345.3 uA | 263.7 to 335.8 uA | 296.0 to 353.0 uA (missed, 31 of 60 outside) | static, 20 draws |
-| Lowest tail in a step, MSB / 1-unit cell (own rows) | 0.3 V at least | 0.635 / 0.638 V | 0.446 / 0.446 V | 0.821 / 0.831 V | step |
+| Row | Specification | typ | slow_cold | fast_hot | Bench | View |
+|---|---|---|---|---|---|---|
+| Ramp step error (function_typ, function) | 0.5 LSB at most | 0.0021 LSB | 0.0027 LSB | 0.0017 LSB | ramp | extracted array |
+| DNL, worst code | 0.5 LSB at most | 0.28 LSB | 0.35 LSB | 0.24 LSB | linearity, 20 draws | extracted array |
+| INL, endpoint fit | 1.0 LSB at most | 0.42 LSB | 0.50 LSB | 0.37 LSB | linearity, 20 draws | extracted array |
+| Wake-up to 0.5 LSB | 100 ns at most | 52.8 ns | 52.0 ns | 44.1 ns | wakeup | extracted array |
+| Full-scale step settling | 12 ns at most | 8.39 ns | 10.10 ns | 6.89 ns | step | extracted array |
+| Supply current, toggling | 1.0 mA at most | 0.533 mA |  |  | supply | extracted array |
+| Power-down current at 20 us (change over the last microsecond 0.000 uA; vddd 0.134 uA) | 5 uA at most (stretch 0.5, met) |  |  | 0.446 uA | powerdown | extracted array |
+| SFDR, worst of 20 draws | 50 dBc at least | not built (model) |  |  |  |  |
+| Model INL against transistors | 0.25 LSB at most | not built (model) |  |  |  |  |
+| Unit current sigma (own row) | 2.2 % at most | 1.56 to 1.62 % | 1.86 to 1.93 % | 1.35 to 1.40 % | unit_mc, 2 seeds of 200 units | schematic (single units) |
+| Full scale, no mismatch (own row) | 306 to 332 uA | 319.59 uA | 310.04 uA | 327.76 uA | linearity | extracted array |
+| Full scale, 20 draws a corner (own row) | 306 to 332 uA | 281.75 to 343.73 uA | 266.07 to 337.85 uA | 294.50 to 349.66 uA | linearity, 20 draws (missed: 9, 14 and 9 draws outside; pending) | extracted array |
+| Lowest tail in a step, MSB / 1-unit cell (own rows) | 0.3 V at least | 0.629 / 0.626 V | 0.442 / 0.438 V | 0.816 / 0.814 V | step | extracted array |
+| Power-down current, latches started flipped (own row) | 5 uA at most |  |  | 0.446 uA | powerdown_flipped | extracted array |
+| Wake-up after 20 ns of power-down (own row) | 100 ns at most |  |  | 65.3 ns | wakeup_short | extracted array |
+| Wake-up, 0 pF on the reference (own row) | 100 ns at most |  |  | 82.8 ns | wakeup_no_cpin | extracted array |
+| Wake-up, 0.5 pF on the reference (own row) | 100 ns at most |  | 86.8 ns |  | wakeup_large_cpin | extracted array |
+| Array DNL from the 19 cell currents (array_dnl) | 0.5 LSB at most | 0.30 LSB | 0.35 LSB | 0.26 LSB | array_cells, 20 draws | extracted array alone |
 
 The ramp runs without mismatch, so its step error shows that every code converts in time, not
-how well the units match. The bias bench (`make bias`, `make bias-crossing`) settles vbias to
-0.2 % in 45 to 55 ns at the three corners and in 73 ns at ff, 85 C and 1.08 V. Full scale meets
-its own band at the three corners without mismatch, with 0.9 uA to spare at slow_cold; with
-mismatch it runs from 263.7 uA to 353.0 uA over the 60 draws, mostly from the bias mirror's input
-devices and the bench reference, and that row stays in signoff/pending with its cause in
-doc/design_notes.md.
+how well the units match. Full scale with mismatch stays in signoff/pending: the 60 draws run
+from 266.07 to 349.66 uA, 32 of them outside the band, mostly from the bias mirror on the 10 uA node, and three attempts with larger or
+held mirror devices met the band only by waking in 160 to 440 ns (doc/design_notes.md,
+"Full scale spreads with mismatch").
+
+### Crossings
+
+`make crossings` runs the shortest bench of each block once, without mismatch, at the
+specification's crossings (benches/crossings.toml). Extracted array, run on these circuits; the
+linearity figures were run again after the supply fix of doc/design_notes.md ("Linearity bench
+at 1.2 V at every corner"). Every row is met.
+
+| Crossing | Wake-up | Step settling | Full scale | Lowest tail MSB / LSB | Unit sigma, 2 seeds | vbias to 0.2 % |
+|---|---|---|---|---|---|---|
+| ff, 85 C, 1.08 V | 68.4 ns | 7.01 ns | 321.07 uA | 0.602 / 0.600 V | 1.35 to 1.40 % | 75.8 ns |
+| ss, -40 C, 1.08 V, fast passives | 60.3 ns | 7.19 ns | 310.34 uA | 0.443 / 0.440 V | 1.86 to 1.93 % | 64.6 ns |
+| ff, 85 C, 1.32 V, slow passives | 62.5 ns | 9.92 ns | 327.00 uA | 0.809 / 0.807 V | 1.35 to 1.40 % | 68.1 ns |
+| tt, vdda 1.08 V, vddd 1.32 V | 62.1 ns | 8.47 ns | 315.49 uA | 0.522 / 0.519 V | 1.56 to 1.62 % | 67.8 ns |
+| tt, vdda 1.32 V, vddd 1.08 V | 24.7 ns | 8.34 ns | 322.99 uA | 0.736 / 0.733 V | 1.56 to 1.62 % | 27.7 ns |
+
+DNL and INL without mismatch stay below 0.015 LSB at every crossing. The bias bench overshoots
+by 8.0 % at ff, 85 C, 1.32 V with slow passives and settles within the wake-up limit.
+
+### Wake-up cases
+
+`make wakeup-cases`, extracted array, without mismatch, run on these circuits before the CI run
+named above, whose own rows repeat the three figures in CI to 0.1 ns. The datasheet states
+the range that these cases hold: a reference current of 10 uA from a source with 0 to 0.5 pF on
+its output, and a power-down of 20 ns or longer. The nominal case is the wakeup row (300 ns
+power-down, 0.2 pF). The cases that bite are own rows in CI at the corner named.
+
+| Case | typ | slow_cold | fast_hot | In CI |
+|---|---|---|---|---|
+| nominal, 300 ns power-down, 0.2 pF | 52.8 ns | 52.0 ns | 44.1 ns | wakeup, three corners |
+| 20 ns power-down | 62.9 ns | 60.3 ns | 65.3 ns | wakeup_short at fast_hot |
+| 10 us power-down | 54.7 ns | 54.0 ns | 40.1 ns | no |
+| 0 pF on the reference | 80.2 ns | 72.9 ns | 82.8 ns | wakeup_no_cpin at fast_hot |
+| 0.5 pF on the reference | 73.4 ns | 86.8 ns | 80.3 ns | wakeup_large_cpin at slow_cold |
+| 1 pF on the reference | 95.2 ns | 135.9 ns | 100.2 ns | no; outside the stated range |
+
+### TST against the long-channel baseline
+
+`make baseline`, both arrays as schematics without wiring loads, typ, run on these circuits. The
+baseline unit is one 0.55/6.0 um sg13_lv_nmos, the TST's equivalent W/L, sized to the same unit
+sigma at slow_cold; both share one bias block, with the boost scaled to each array's charge.
+
+| Figure | TST | Long channel |
+|---|---|---|
+| Wake-up to 0.5 LSB | 48.59 ns | 42.02 ns |
+| vbias settling | 53.76 ns | 47.13 ns |
+| Gate area a unit | 3.10 um2 | 3.30 um2 |
+| Gate area on vbias (array and bank) | 1190 um2 | 1267 um2 |
+| vbias capacitance at the operating point | 8.34 pF | 9.07 pF |
+| Charge to bring vbias up from 0 V | 2.97 pC | 2.75 pC |
+| vbias | 0.545 V | 0.492 V |
+| Unit output resistance, 0.63 V tail | 12.0 MOhm | 6.8 MOhm |
+| Unit sigma, slow_cold, 2 seeds of 200 units | 1.88 to 2.01 % | 1.82 to 2.14 % |
+
+The TST does not wake faster: its source devices in triode load vbias with about as much
+capacitance per um2 as a long device, and its bank sits higher and needs more charge
+(doc/design_notes.md, "TST wakes no faster than a long-channel unit"). It keeps the higher
+output resistance.
+
+### Layout of the source array
+
+`make layout` draws the array with layout/array.py (klayout.db) from design/placement.txt into
+build/gds/thinstep_array.gds: 164.00 x 70.86 um, 255 units and the dummy ring on one poly
+pitch, rows mirrored in pairs on a shared vbias line, tails on Metal3 to one side. The script's
+own measurements: largest distance from N+ outside a well to a substrate tie 1.620 um (LU.b,
+margin 18.38 um); smallest space beside a wide line 0.565 um on Metal1 (margin 0.345 um) and
+1.770 um on Metal2 (margin 1.53 um); no line on the other metals is wide enough for the rule. Extracted wiring: 1331 fF in all, 580 fF on vbias, 66 to
+92 fF on each unary tail and 18 to 36 fF on each binary tail. signoff/thinstep_array.toml holds
+DRC, LVS and extraction and the row array_dnl: in the same CI run DRC is clean, LVS matches 1275 devices and 21 ports, array_dnl reads 0.30, 0.35 and 0.26 LSB at worst over 20 draws at typ, slow_cold and fast_hot, and the planted fault (a dummy's middle node left open) is caught by LVS, so that configuration ends SIGNOFF PASS.
+
+![source array](doc/layout_array.png)
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | thinstep_bias | design/thinstep_bias.sp | NMOS input stacks, low-voltage cascode PMOS mirror (ratio 16), bank of 129 TST units, power-down switch and clamps, RC-timed wake-up boost |
-| thinstep_array | design/thinstep_array.sp | 255 TST units in 15 unary cells of 16 and binary cells of 1, 2, 4 and 8, typed out by design/array_netlist.py from design/placement.txt |
+| thinstep_array | design/thinstep_array.sp, layout/array.py | 255 TST units in 15 unary cells of 16 and binary cells of 1, 2, 4 and 8, typed out by design/array_netlist.py from design/placement.txt, and drawn by layout/array.py |
 | thinstep_drivers | design/thinstep_drivers.sp | clock buffer and 19 master-slave latch drivers whose cross-coupled output stage crosses near 0.9 of vdda |
 | thinstep_switches | design/thinstep_switches.sp | 19 NMOS pairs with one 0.5 um finger per unit, two 1.00 kOhm rppd loads |
-| thinstep_core | design/thinstep_core.sp | hand-written level that connects the four, with estimated wire loads (kit cparasitic) |
+| thinstep_core | design/thinstep_core.sp | hand-written level that connects the four, with an estimated 100 fF of wiring (kit cparasitic) on each output; the array's wiring comes from its extraction |
 | thinstep_logic | rtl/thinstep_logic.sv | input register with asynchronous reset to mid-scale, binary-to-thermometer decoder |
 
 design/placement.py writes the placement table (an 18 x 18 grid with the dummy ring), and
-`make check-generated` regenerates it, the array netlist and the typed-out benches and compares
-them with the committed files.
+`make check-generated` regenerates it, the array netlist, the typed-out benches and the
+baseline's netlists and compares them with the committed files.
 
 ## Ports
 
@@ -70,8 +148,8 @@ them with the committed files.
 | vdda | supply | analog supply, 1.08 V to 1.32 V |
 | vddd | supply | logic supply, same range |
 | vss | ground | the only ground |
-| iref | in | 10 uA into the pin from a source on vdda, opened in power-down |
-| pd | in | power-down, active high |
+| iref | in | 10 uA into the pin from a source on vdda with 0 to 0.5 pF on its output, opened in power-down |
+| pd | in | power-down, active high; 20 ns at least |
 | clk | in | 50 MHz sample clock, held low in power-down |
 | d[7:0] | in | offset-binary code, sampled on the rising edge of clk |
 | rst_n | in | asynchronous reset of the logic to mid-scale, active low |
@@ -88,53 +166,65 @@ Two commands set up a fresh machine and run the main job and the tests:
     make sim CORNER=typ     # ramp, wake-up and step of the whole DAC at one corner
     make test               # regenerated netlists compared, then pytest
 
-Both install the Python packages of requirements.txt and build the logic for ngspice's d_cosim
-first. Other targets:
+Both install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest,
+klayout), build the logic for ngspice's d_cosim and draw the array first. Other targets:
 
 | Target | Runs |
 |---|---|
-| `make mc SEEDS=20` | static DNL and INL over 20 fixed seeds at the three corners |
+| `make mc SEEDS=20` | linearity (DNL, INL, full scale) over 20 fixed seeds at the three corners |
 | `make unit-mc` | unit Monte Carlo at the three corners |
 | `make bias`, `make bias-crossing` | bias bench at the three corners, and at ff, 85 C, 1.08 V |
-| `make case-restart` | static deck with `.options itl2=3` beside the normal deck |
+| `make wakeup-cases` | wake-up after 20 ns and 10 us of power-down, and with 0 and 0.5 pF on the reference, at the three corners |
+| `make full-scale-draws` | full scale at the operating point, 20 draws at the three corners |
+| `make crossings` | bias, step, wakeup, linearity and unit_mc at the crossings of benches/crossings.toml |
+| `make baseline` | the TST and the long-channel baseline side by side |
+| `make layout` | draws the array into build/gds and prints its rule margins |
+| `make case-restart` | linearity deck with `.options itl2=3` beside the normal deck |
 | `make case-flipped` | power-down bench with the latches forced to the opposite states |
 | `make signoff` | `signoff run signoff/thinstep.toml`, as CI runs it |
 
 CI runs `.ci/run`, which installs what it uses, builds from source, runs the tests and
-`signoff run` on every configuration in signoff/, and prints signoff/pending.
+`signoff run` on every configuration in signoff/, prints signoff/pending and the CPU minutes of
+the sign-off runs.
 
 ## Sign-off
 
 The project needs the `signoff` command on the machine. It runs every bench at the typ
 (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C) corners and holds
-each figure to the specification's rows in signoff/thinstep.limits.toml, a copy of the locked
-limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failure is listed in signoff/pending, which holds the rows not met yet and the parts not
-built yet.
+each figure to the specification's rows in signoff/thinstep.limits.toml and
+signoff/thinstep_array.limits.toml, copies of the locked limits. Only a run whose last line
+reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
+signoff/pending, which holds the rows not met yet and the parts not built yet.
 
 ## CPU time
 
-Each bench run is one ngspice process on one thread. The times below are the wall times of single
-runs inside a whole `signoff run` on this 8-core machine, with eight runs at once, so they are
-close to CPU seconds.
+Each bench run is one ngspice process on one thread. The times below come from the run logs of
+the clean-clone CI named above, on this 8-core machine with eight runs at once, so they are close
+to CPU seconds (`python3 -m thinstep.cputime`).
 
-| Bench | Seconds a run | Runs in CI |
-|---|---|---|
-| ramp | 2,070 to 2,170 | 3 |
-| static (codes stepped in time) | about 280 | 60 draws and 3 nominal |
-| wakeup | 232 to 272 | 3 |
-| supply | 199 | 1 |
-| step | 99 to 107 | 3 |
-| powerdown, powerdown_flipped | 50 | 2, and 1 for the planted fault |
-| unit_mc | 7 to 9 | 2 |
-| bias (make target) | about 30 | not in CI |
+| Bench | Seconds a run | Runs in CI | Minutes in all |
+|---|---|---|---|
+| linearity | 160 to 215 | 63 (60 draws and 3 nominal) | 185.2 |
+| ramp | 721 to 816 | 3 | 39.1 |
+| wakeup | 248 to 278 | 3 | 13.0 |
+| wakeup_short, wakeup_no_cpin, wakeup_large_cpin | 250 to 280 | 1 each | 13.2 |
+| step | 91 to 98 | 3 | 4.7 |
+| array_cells (thinstep_array) | 4 to 7 | 60 | 4.6 |
+| supply | 210 | 1 | 3.5 |
+| powerdown, powerdown_flipped | 50 to 59 | 3 | 2.7 |
+| planted faults (both configurations) | 6 to 55 | 2 | 1.0 |
+| unit_mc | 7 to 8 | 6 | 0.8 |
+| cell netlists, extraction | 1 to 5 | 5 | 0.2 |
 
-The ramp sets the critical path. The whole of `.ci/run` on a clean clone took 58.1 minutes of
-wall time and about 430 CPU minutes, above the 30 minute aim, mostly in the 63 static runs and
-the three ramps. An earlier clean-clone run, before the bias change, took 40.6 minutes and 300
-CPU minutes on this kind of machine; in the later run every bench ran 25 % to 70 % longer,
-the unit Monte Carlo too, which holds no bias block, so the host's speed moves these figures
-as much as the circuit does.
+The whole of `.ci/run` took 42 minutes of wall time and 267.9 CPU minutes of sign-off runs:
+under the 300-minute cap, above the 200-minute aim. The linearity bench holds 69 % of it; its
+cost is about 15,000 Newton iterations a draw at the code changes, and the settings tried to cut
+it are in doc/design_notes.md ("CI far over its CPU budget"). A linearity run took 111 s alone
+on the host and 160 to 215 s with eight runs at once, so the figure moves with the host's load.
+Each ramp takes 12 to 14 minutes, over the 10 minutes a run aimed at (doc/design_notes.md,
+"Ramp over 10 minutes a run"); every time-out is at least twice the longest measured run.
+The make targets outside CI (wake-up cases, crossings, baseline, full-scale draws, bias) are not
+counted here, and their run times were not recorded.
 
 ## Documents
 

@@ -57,7 +57,7 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 ## Bias: charge dumped from the pin at release
 - Seen: the mirror overshot by about 40 % at fast_hot just after release.
 - Cause: in power-down the reference charges the pin to vdda, and at release that charge overfills the input node at high supply.
-- Fix: none in the mirror. Compensation capacitors from pd, a filter on the sink gate and a switched helper diode each slowed the other corners more than they helped, so the boost charge is sized with the dump included.
+- Fix: none in the mirror. Compensation capacitors from pd, a filter on the sink gate and a switched auxiliary diode each slowed the other corners more than they helped, so the boost charge is sized with the dump included.
 
 ## Bias: boost charge equal at every corner
 - Seen: a timer tripping at an inverter threshold gave the same boost charge at every corner, while slow_cold and the 1.08 V cases need about 40 % more because the mirror starts later there.
@@ -140,5 +140,5 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Seen: with the extracted array the ramp took 943 s at typ and fast_hot and over 1,000 s at slow_cold on a shared host, against 10 minutes a run, and its 25-minute time-out was no longer twice the run.
 - Cause: the time follows the number of time points, about 60 ms each with 4.8 Newton iterations, quiet points included. The four clock-edge breakpoints of a period and the step growth after them take about 20 of the 52 points a period, and 600 s allows about 38. The deck's trtol and xtrtol options had no effect, because with the logic's bridges in the circuit ngspice reads trtol from the xtrtol variable, which the sign-off options set to 7 before the deck.
 - Tried over the first 1,000 ns, against a reference at reltol 1e-4 and a 1 ns maximum step: xtrtol 20, 30 and 50 (timestep too small at typ at 1.40 us and at slow_cold at 3.49 us, 911 ns and 310 ns), itl4 40, gmin 1e-10, gear order 3, a 10 ns maximum step, looser vntol and abstol (3 % fewer iterations), trapezoidal integration with reltol 1e-2 (levels 0.018 LSB off), chgtol 1e-12 (wrong output), clock and data edges of 1 ns (wrong codes) and 2 ns (code 32 0.29 LSB off).
-- Fix: `set xtrtol=10` in the control block, 909, 906 and 789 s at typ, slow_cold and fast_hot, read levels within 0.0016 LSB of the reference, and a 40-minute time-out. The 10-minute run is not met.
+- Fix: `set xtrtol=10` in the control block, 909, 906 and 789 s at typ, slow_cold and fast_hot, read levels within 0.0016 LSB of the reference, and a 40-minute time-out. In the clean-clone CI of commit 4cb3706 the three ramps took 721 to 816 s with eight runs at once. The 10-minute run is not met.
 
