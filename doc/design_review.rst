@@ -121,7 +121,7 @@ the test or run that covers it. Results are from the schematic unless a row says
        reltol 1e-3; the ramp runs at reltol 3e-3 with a 4 ns maximum step. Samples, corners and
        limits are as locked and every code is simulated.
      - CPU table in the README from the run logs; ``.ci/run`` prints the total.
-     - 267.9 CPU minutes in the clean-clone CI of commit 4cb3706 (42 minutes of wall time on 8 cores): under 300, above the 200-minute aim. Linearity 185.2 minutes (63 runs of 160 to 215 s), ramps 39.1 minutes; the README's CPU table has every bench.
+     - 267.9 CPU minutes in the clean-clone CI of commit 4cb3706 (42 minutes of wall time on 8 cores): under 300, above the 200-minute aim. Linearity 185.2 minutes (63 runs of 160 to 215 s; 163 to 170 s a run pinned to two cores), ramps 39.1 minutes; the README's CPU table has every bench. On 2 cores that is about 134 minutes of wall time, over the 120-minute limit: the aim is missed, and this is the best figure reached.
    * - R20
      - Each ramp took about 35 minutes against its 45-minute time-out, and two extra processes
        on the host stopped all three with no output.

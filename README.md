@@ -219,8 +219,12 @@ to CPU seconds (`python3 -m thinstep.cputime`).
 The whole of `.ci/run` took 42 minutes of wall time and 267.9 CPU minutes of sign-off runs:
 under the 300-minute cap, above the 200-minute aim. The linearity bench holds 69 % of it; its
 cost is about 15,000 Newton iterations a draw at the code changes, and the settings tried to cut
-it are in doc/design_notes.md ("CI far over its CPU budget"). A linearity run took 111 s alone
-on the host and 160 to 215 s with eight runs at once, so the figure moves with the host's load.
+it are in doc/design_notes.md ("CI far over its CPU budget"). Pinned to two cores with two runs at
+once (`taskset -c 0,1`, `signoff sim ... linearity --samples 2 --corner typ -j 2`), three
+linearity runs took 163 to 170 s each and 499 CPU seconds in all, so a 2-core machine spends
+about the same per run as this one with eight runs at once. On a 2-core machine the sign-off
+runs would then need about 134 minutes of wall time, over CI's 120-minute limit; 267.9 CPU
+minutes is the best figure reached so far.
 Each ramp takes 12 to 14 minutes, over the 10 minutes a run aimed at (doc/design_notes.md,
 "Ramp over 10 minutes a run"); every time-out is at least twice the longest measured run.
 The make targets outside CI (wake-up cases, crossings, baseline, full-scale draws, bias) are not
