@@ -26,6 +26,13 @@ def test_compose_drops_the_deck_value_of_a_corner_parameter():
     assert not any("vdd=1.2" in line for line in text)
 
 
+def test_compose_drops_a_corner_parameter_written_with_spaces():
+    deck = DECK.replace(".param vdd=1.2 period=20n", ".param vdd = 1.2 period = {2*10n}")
+    text = linearity.compose(deck, "h", "n", {"vdd"}).splitlines()
+    assert ".param period={2*10n}" in text
+    assert not any("1.2" in line for line in text)
+
+
 def test_compose_drops_a_param_line_left_empty():
     text = linearity.compose(DECK.replace(" period=20n", ""), "h", "n", {"vdd"}).splitlines()
     assert not any(line.startswith(".param") for line in text)

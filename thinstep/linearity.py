@@ -12,16 +12,19 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "linearity.sp"
 
 
-ASSIGNMENT = re.compile(r"(\w+)\s*=")
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)")
+
+
+def assignments(line):
+    """(name, value) of each assignment on a .param line, or None for any other line."""
+    if line.split()[:1] != [".param"]:
+        return None
+    return ASSIGNMENT.findall(line)
 
 
 def parameter_names(text):
     """Names assigned on the .param lines of a header."""
-    names = set()
-    for line in text.splitlines():
-        if line.split()[:1] == [".param"]:
-            names.update(name.lower() for name in ASSIGNMENT.findall(line))
-    return names
+    return {name.lower() for line in text.splitlines() for name, _ in assignments(line) or ()}
 
 
 def compose(deck, header, netlist, corner_parameters=()):
@@ -41,8 +44,7 @@ def compose(deck, header, netlist, corner_parameters=()):
                 continue
             line = f".include {(DECK.parent / words[1]).resolve()}"
         if words[:1] == [".param"]:
-            kept = [word for word in words[1:] if "=" not in word
-                    or word.split("=")[0].lower() not in corner_parameters]
+            kept = [f"{name}={value}" for name, value in assignments(line) if name.lower() not in corner_parameters]
             if not kept:
                 continue
             line = " ".join([".param", *kept])
