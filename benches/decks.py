@@ -147,18 +147,9 @@ def wakeup_case(title, release, cpin=None, step="0.5n"):
              for line in lines]
     lines = [f"tran 50p {end:g}n 0 {step}" if line.startswith("tran ") else line for line in lines]
     if cpin is not None:
-        # The harness is taken in, so that the reference can be given its own pin capacitance.
-        harness = (HERE / "include" / "dac_harness.sp").read_text().splitlines()
-        reference = "xreference vdda vsup 0 iref thinstep_reference"
-        if harness.count(reference) != 1:
-            raise ValueError("dac_harness.sp: expected one reference line")
-        harness = [f"{reference} cpin={cpin}" if line == reference else line
-                   for line in harness if not line.startswith("* A deck that includes this")
-                   and not line.startswith("* with logic levels")]
-        at = lines.index(".include ../../benches/include/dac_harness.sp")
-        lines = lines[:at] + lines[at + 1:]
-        at = lines.index("* STIMULUS")
-        lines = lines[:at] + harness + [""] + lines[at:]
+        # The later .param overrides the harness's default.
+        at = lines.index(".include ../../benches/include/dac_harness.sp") + 1
+        lines = lines[:at] + [f".param ref_cpin={cpin}"] + lines[at:]
     return lines
 
 

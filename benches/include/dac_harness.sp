@@ -7,7 +7,9 @@ vddd vddd 0 {vddd}
 vsup vsup 0 {vdd}
 
 * REFERENCE
-xreference vdda vsup 0 iref thinstep_reference
+* ref_cpin is the capacitance on the reference's output; a deck may set it again after this file.
+.param ref_cpin=200f
+xreference vdda vsup 0 iref thinstep_reference cpin={ref_cpin}
 
 * INPUT DRIVERS
 * Kit buffers on vddd give clk and pd a real source impedance and real edges.
