@@ -121,7 +121,7 @@ the test or run that covers it. Results are from the schematic unless a row says
        reltol 1e-3; the ramp runs at reltol 3e-3 with a 4 ns maximum step. Samples, corners and
        limits are as locked and every code is simulated.
      - CPU table in the README from the run logs; ``.ci/run`` prints the total.
-     - 267.9 CPU minutes in the clean-clone CI of commit 4cb3706 (42 minutes of wall time on 8 cores): under 300, above the 200-minute aim. Linearity 185.2 minutes (63 runs of 160 to 215 s; 163 to 170 s a run pinned to two cores), ramps 39.1 minutes; the README's CPU table has every bench. On 2 cores that is about 134 minutes of wall time, over the 120-minute limit: the aim is missed, and this is the best figure reached.
+     - 244.2 CPU minutes in the clean-clone CI of commit 252f8d1 (38 minutes of wall time on 8 cores), and 267.9 in that of commit 4cb3706 with the same circuits: under 300, above the 200-minute aim. Linearity 170.0 minutes (63 runs of 140 to 185 s; 163 to 170 s a run pinned to two cores), ramps 36.6 minutes; the README's CPU table has every bench. On 2 cores that is 122 to 134 minutes of wall time, over the 120-minute limit: the aim is missed, and this is the best figure reached.
    * - R20
      - Each ramp took about 35 minutes against its 45-minute time-out, and two extra processes
        on the host stopped all three with no output.
@@ -129,7 +129,7 @@ the test or run that covers it. Results are from the schematic unless a row says
      - Looser ramp tolerances and xtrtol 10 in the control block (design notes), time-outs at
        least twice the measured runs.
      - CPU table in the README; the ramp's run logs.
-     - Ramps 721 to 816 s in the clean-clone CI of commit 4cb3706, with eight runs at once, so the 10-minute run is missed; the time-out of 40 minutes is 2.9 times the longest run, and all three ramps gave their figure (0.0021, 0.0027 and 0.0017 LSB). Attempts in the design notes.
+     - Ramps 679 to 759 s in the clean-clone CI of commit 252f8d1 (721 to 816 s in that of 4cb3706), with eight runs at once, so the 10-minute run is missed; the time-out of 40 minutes is 2.9 times the longest run, and all three ramps gave their figure (0.0021, 0.0027 and 0.0017 LSB). Attempts in the design notes.
    * - R11
      - Full scale spread from 263.7 to 353.0 uA over 60 draws, 31 outside 306 to 332 uA, mostly
        from the mirror's 1 um2 input devices and the bench reference.
@@ -137,7 +137,7 @@ the test or run that covers it. Results are from the schematic unless a row says
      - Full scale is stated against the reference (cell currents times 10 uA over the measured
        pin current). Three attempts at the bias mirror, with larger or held devices, are recorded in the design notes; none kept, since each met the band only by waking in 160 to 440 ns.
      - Own row ``full_scale_mismatch`` on ``linearity``, 20 draws at three corners.
-     - Missed, in signoff/pending. Linearity, extracted array, clean-clone CI of commit 4cb3706: 281.75 to 343.73, 266.07 to 337.85 and 294.50 to 349.66 uA at typ, slow_cold and fast_hot, 32 of 60 draws outside. Without mismatch full_scale reads 319.59, 310.04 and 327.76 uA (met, 4.0 uA to spare at slow_cold).
+     - Missed, in signoff/pending. Linearity, extracted array, clean-clone CI of commit 252f8d1: 281.75 to 343.73, 266.07 to 337.85 and 294.50 to 349.66 uA at typ, slow_cold and fast_hot, 32 of 60 draws outside. Without mismatch full_scale reads 319.59, 310.04 and 327.76 uA (met, 4.0 uA to spare at slow_cold).
    * - R12
      - Wake-up depends on the reference's output capacitance: an 8/8 um reference gave 35 %
        overshoot, and one near 0 pF loses the charge that the nominal 0.2 pF dumps at release.
@@ -146,14 +146,14 @@ the test or run that covers it. Results are from the schematic unless a row says
        ends.
      - ``wakeup_no_cpin`` and ``wakeup_large_cpin`` (``make wakeup-cases``), own rows where they
        bite.
-     - Extracted array, ``make wakeup-cases``: 80.2, 72.9 and 82.8 ns with 0 pF and 73.4, 86.8 and 80.3 ns with 0.5 pF (typ, slow_cold, fast_hot); 1 pF reads 135.9 ns at slow_cold, so the stated range is 0 to 0.5 pF. Own rows wakeup_no_cpin (fast_hot) and wakeup_large_cpin (slow_cold) in CI: 82.8 ns and 86.8 ns, met (clean-clone CI of commit 4cb3706).
+     - Extracted array, ``make wakeup-cases``: 80.2, 72.9 and 82.8 ns with 0 pF and 73.4, 86.8 and 80.3 ns with 0.5 pF (typ, slow_cold, fast_hot); 1 pF reads 135.9 ns at slow_cold, so the stated range is 0 to 0.5 pF. Own rows wakeup_no_cpin (fast_hot) and wakeup_large_cpin (slow_cold) in CI: 82.8 ns and 86.8 ns, met (clean-clone CI of commit 252f8d1).
    * - R13
      - Wake-up was run after a 300 ns power-down only. A short one leaves charge on vbias for the
        boost to overfill, and a long one starts from nodes settled by leakage.
      - serious
      - The datasheet states the shortest power-down; wake-up is run after 20 ns and after 10 us.
      - ``wakeup_short`` and ``wakeup_long`` (``make wakeup-cases``).
-     - Extracted array, ``make wakeup-cases``: 62.9, 60.3 and 65.3 ns after 20 ns and 54.7, 54.0 and 40.1 ns after 10 us (typ, slow_cold, fast_hot). Own row wakeup_short at fast_hot in CI: 65.3 ns, met (clean-clone CI of commit 4cb3706).
+     - Extracted array, ``make wakeup-cases``: 62.9, 60.3 and 65.3 ns after 20 ns and 54.7, 54.0 and 40.1 ns after 10 us (typ, slow_cold, fast_hot). Own row wakeup_short at fast_hot in CI: 65.3 ns, met (clean-clone CI of commit 252f8d1).
    * - R14
      - The TST's benefit on vbias was not measured, and the unit carries 3.1 um2 of gate with MS
        in triode.
@@ -168,17 +168,17 @@ the test or run that covers it. Results are from the schematic unless a row says
      - minor
      - Read at 20 us with the change over the last microsecond and the vddd current printed.
      - ``powerdown`` at fast_hot.
-     - 0.446 uA at fast_hot at 20 us, a change of 0.000 uA over the last microsecond, 0.134 uA from vddd (clean-clone CI of commit 4cb3706); the flipped case reads the same. Met, and the 0.5 uA stretch too.
+     - 0.446 uA at fast_hot at 20 us, a change of 0.000 uA over the last microsecond, 0.134 uA from vddd (clean-clone CI of commit 252f8d1); the flipped case reads the same. Met, and the 0.5 uA stretch too.
    * - R16
      - Unit sigma was gated at typ only, while slow_cold read 2.01 % against 2.2 %.
      - minor
      - Row ``unit_sigma`` at the three corners.
      - ``unit_mc`` in CI.
-     - 1.56 to 1.62 %, 1.86 to 1.93 % and 1.35 to 1.40 % at typ, slow_cold and fast_hot, two seeds each (clean-clone CI of commit 4cb3706); met.
+     - 1.56 to 1.62 %, 1.86 to 1.93 % and 1.35 to 1.40 % at typ, slow_cold and fast_hot, two seeds each (clean-clone CI of commit 252f8d1); met.
    * - R17
      - A raised low level of the switch gates would sit near 70 % of vdda at slow_cold, fail
        every gate-level check, and part from the levels of the sweep's inverters.
      - minor
      - None needed: the drivers keep the high crossing with full-rail levels, as built.
      - The gate-level checks of every transient bench and of ``linearity``.
-     - No change. The gate-level checks of the linearity, step, wakeup and ramp benches passed in CI at the three corners: no switch gate lay between 10 % and 90 % of vdda at any checked instant (clean-clone CI of commit 4cb3706).
+     - No change. The gate-level checks of the linearity, step, wakeup and ramp benches passed in CI at the three corners: no switch gate lay between 10 % and 90 % of vdda at any checked instant (clean-clone CI of commit 252f8d1).

@@ -23,7 +23,7 @@ bank is built from the same unit, so full scale tracks the array over the corner
 The source array is drawn and extracted (capacitance only), and every bench of the whole DAC
 simulates that extracted array; the bias block, drivers and switches are schematics, with an
 estimated 100 fF of wiring on each output. Unless a section says otherwise, the figures come from
-the `signoff run` steps of a clean-clone `.ci/run` of 2026-12-25 on commit 4cb3706, whose
+the `signoff run` steps of a clean-clone `.ci/run` of 2026-12-25 on commit 252f8d1, whose
 circuits, benches and scripts are those of this commit ("extracted array" in the View column).
 The model is not built yet, so no figure comes from it. Mismatch figures are the worst of the
 draws named.
@@ -204,28 +204,29 @@ to CPU seconds (`python3 -m thinstep.cputime`).
 
 | Bench | Seconds a run | Runs in CI | Minutes in all |
 |---|---|---|---|
-| linearity | 160 to 215 | 63 (60 draws and 3 nominal) | 185.2 |
-| ramp | 721 to 816 | 3 | 39.1 |
-| wakeup | 248 to 278 | 3 | 13.0 |
-| wakeup_short, wakeup_no_cpin, wakeup_large_cpin | 250 to 280 | 1 each | 13.2 |
-| step | 91 to 98 | 3 | 4.7 |
-| array_cells (thinstep_array) | 4 to 7 | 60 | 4.6 |
-| supply | 210 | 1 | 3.5 |
-| powerdown, powerdown_flipped | 50 to 59 | 3 | 2.7 |
-| planted faults (both configurations) | 6 to 55 | 2 | 1.0 |
-| unit_mc | 7 to 8 | 6 | 0.8 |
+| linearity | 140 to 185 | 63 (60 draws and 3 nominal) | 170.0 |
+| ramp | 679 to 759 | 3 | 36.6 |
+| wakeup | 214 to 232 | 3 | 11.2 |
+| wakeup_short, wakeup_no_cpin, wakeup_large_cpin | 196 to 231 | 1 each | 10.7 |
+| step | 79 to 88 | 3 | 4.2 |
+| array_cells (thinstep_array) | 4 to 7 | 60 | 4.4 |
+| supply | 170 | 1 | 2.8 |
+| powerdown, powerdown_flipped | 48 to 50 | 3 | 2.4 |
+| planted faults (both configurations) | 5 to 51 | 2 | 0.9 |
+| unit_mc | 7 to 8 | 6 | 0.7 |
 | cell netlists, extraction | 1 to 5 | 5 | 0.2 |
+| total printed by `.ci/run` (cpu_minutes) |  |  | 244.2 |
 
-The whole of `.ci/run` took 42 minutes of wall time and 267.9 CPU minutes of sign-off runs:
-under the 300-minute cap, above the 200-minute aim. The linearity bench holds 69 % of it; its
+The whole of `.ci/run` took 38 minutes of wall time and 244.2 CPU minutes of sign-off runs:
+under the 300-minute cap, above the 200-minute aim. The linearity bench holds 70 % of it; its
 cost is about 15,000 Newton iterations a draw at the code changes, and the settings tried to cut
-it are in doc/design_notes.md ("CI far over its CPU budget"). Pinned to two cores with two runs at
-once (`taskset -c 0,1`, `signoff sim ... linearity --samples 2 --corner typ -j 2`), three
-linearity runs took 163 to 170 s each and 499 CPU seconds in all, so a 2-core machine spends
-about the same per run as this one with eight runs at once. On a 2-core machine the sign-off
-runs would then need about 134 minutes of wall time, over CI's 120-minute limit; 267.9 CPU
-minutes is the best figure reached so far.
-Each ramp takes 12 to 14 minutes, over the 10 minutes a run aimed at (doc/design_notes.md,
+it are in doc/design_notes.md ("CI far over its CPU budget"). An earlier clean-clone run of the
+same circuits (commit 4cb3706) read 267.9 CPU minutes, so the host's load moves the total by about
+10 %. Pinned to two cores with two runs at once (`taskset -c 0,1`,
+`signoff sim ... linearity --samples 2 --corner typ -j 2`), three linearity runs took 163 to
+170 s each, so a 2-core machine spends about the same per run as this one with eight runs at
+once, and its sign-off runs would need 122 to 134 minutes of wall time, over CI's 120-minute
+limit. Each ramp takes 11 to 14 minutes, over the 10 minutes a run aimed at (doc/design_notes.md,
 "Ramp over 10 minutes a run"); every time-out is at least twice the longest measured run.
 The make targets outside CI (wake-up cases, crossings, baseline, full-scale draws, bias) are not
 counted here, and their run times were not recorded.

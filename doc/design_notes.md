@@ -109,6 +109,7 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Fix: the ramp sets reltol 3e-3, vntol 10 uV, abstol 0.1 nA and a 4 ns maximum step in its own deck, which cut it to 54 points a period and 642 s at typ on a busy host (step error 0.0034 LSB against 0.0008 LSB before). The linearity deck sets reltol 1e-3, which halved its run (212 s to 111 s at typ, nominal) with DNL, INL and full scale unchanged to four digits. Time-outs are at least twice the measured runs.
 - Tried on the linearity deck at typ, nominal, none kept: holds of 3 ns instead of 10 ns (106 s, and the read levels moved by 0.022 LSB because vbias had not settled), 1 ns edges (159 s), 20 ps edges (more iterations), a breakpoint-free B-source code table (173 s), trapezoidal integration (16,700 Newton iterations against 15,400), a 5 ns maximum step (4 % fewer iterations). The cost is about 15,000 Newton iterations of 8 ms each, mostly at the code changes, where a PWL corner forces a small step that must then grow again.
 - Tried on the ramp over its first 300 ns: trtol 50 and itl4 40 left the points unchanged, and a breakpoint-free clock made of a tanh gave wrong codes, so neither was kept.
+- Left: with the extracted array and the wake-up cases, clean-clone CI reads 244.2 to 267.9 CPU minutes, 170 to 185 of them in the linearity bench. A linearity run costs 163 to 170 s pinned to two cores too, so a 2-core machine would need 122 to 134 minutes for the sign-off runs, over CI's 120-minute limit. The 200-minute aim is not met.
 
 ## Power-down bench stepping through a stopped clock
 - Seen: with the power-down read moved from 300 ns to 20 us, one run at fast_hot had not finished after 5 CPU minutes.
@@ -140,5 +141,5 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Seen: with the extracted array the ramp took 943 s at typ and fast_hot and over 1,000 s at slow_cold on a shared host, against 10 minutes a run, and its 25-minute time-out was no longer twice the run.
 - Cause: the time follows the number of time points, about 60 ms each with 4.8 Newton iterations, quiet points included. The four clock-edge breakpoints of a period and the step growth after them take about 20 of the 52 points a period, and 600 s allows about 38. The deck's trtol and xtrtol options had no effect, because with the logic's bridges in the circuit ngspice reads trtol from the xtrtol variable, which the sign-off options set to 7 before the deck.
 - Tried over the first 1,000 ns, against a reference at reltol 1e-4 and a 1 ns maximum step: xtrtol 20, 30 and 50 (timestep too small at typ at 1.40 us and at slow_cold at 3.49 us, 911 ns and 310 ns), itl4 40, gmin 1e-10, gear order 3, a 10 ns maximum step, looser vntol and abstol (3 % fewer iterations), trapezoidal integration with reltol 1e-2 (levels 0.018 LSB off), chgtol 1e-12 (wrong output), clock and data edges of 1 ns (wrong codes) and 2 ns (code 32 0.29 LSB off).
-- Fix: `set xtrtol=10` in the control block, 909, 906 and 789 s at typ, slow_cold and fast_hot, read levels within 0.0016 LSB of the reference, and a 40-minute time-out. In the clean-clone CI of commit 4cb3706 the three ramps took 721 to 816 s with eight runs at once. The 10-minute run is not met.
+- Fix: `set xtrtol=10` in the control block, 909, 906 and 789 s at typ, slow_cold and fast_hot, read levels within 0.0016 LSB of the reference, and a 40-minute time-out. In clean-clone CI runs the three ramps took 679 to 816 s with eight runs at once. The 10-minute run is not met.
 
