@@ -1,5 +1,11 @@
 CORNER ?= typ
 CORNERS ?= typ,slow_cold,fast_hot
+# A corner may also be named by its process: tt, ss or ff.
+comma := ,
+empty :=
+space := $(empty) $(empty)
+process_corner = $(patsubst tt,typ,$(patsubst ss,slow_cold,$(patsubst ff,fast_hot,$(1))))
+corner_name = $(subst $(space),$(comma),$(strip $(call process_corner,$(subst $(comma),$(space),$(1)))))
 SEEDS ?= 20
 JOBS ?= $(shell nproc)
 CONFIG = signoff/thinstep.toml
@@ -7,7 +13,7 @@ SIM = signoff sim $(CONFIG) -j $(JOBS)
 PYTHON ?= python3
 STAMP = build/setup.stamp
 
-.PHONY: setup logic generate check-generated sim mc unit-mc bias bias-crossing case-restart case-flipped wakeup-cases full-scale-draws baseline crossings layout test signoff clean
+.PHONY: setup logic generate check-generated sim mc model datasheet unit-mc bias bias-crossing case-restart case-flipped wakeup-cases full-scale-draws baseline crossings layout test signoff clean
 
 # SET-UP
 $(STAMP): requirements.txt
@@ -38,6 +44,8 @@ check-generated:
 	cmp build/generated/thinstep_array.sp design/thinstep_array.sp
 	cmp build/generated/benches/unit_mc.sp benches/unit_mc.sp
 	cmp build/generated/benches/linearity.sp benches/linearity.sp
+	cmp build/generated/benches/model_noise.sp benches/model_noise.sp
+	cmp build/generated/benches/model_step.sp benches/model_step.sp
 	cmp build/generated/tests/cases/static_restart.sp tests/cases/static_restart.sp
 	cmp build/generated/tests/cases/powerdown_flipped.sp tests/cases/powerdown_flipped.sp
 	for name in wakeup_short wakeup_long wakeup_no_cpin wakeup_large_cpin; do \
@@ -55,10 +63,18 @@ layout: $(STAMP)
 
 # SIMULATION
 sim: setup
-	$(SIM) ramp wakeup step --corner $(CORNER)
+	$(SIM) ramp wakeup step --corner $(call corner_name,$(CORNER))
 
 mc: setup
-	$(SIM) linearity --samples $(SEEDS) --corner $(CORNERS)
+	$(SIM) linearity --samples $(SEEDS) --corner $(call corner_name,$(CORNERS))
+
+# The linearity bench at one corner without mismatch: the sweep, the block runs and the model.
+model: setup
+	$(SIM) linearity --samples 0 --corner $(call corner_name,$(CORNER))
+	$(PYTHON) -m thinstep.model --plot build/signoff/thinstep.sim.linearity/spec/linearity/$(call corner_name,$(CORNER)) build/model
+
+datasheet:
+	$(PYTHON) -m thinstep.datasheet
 
 unit-mc: setup
 	$(SIM) unit_mc --samples 2 --corner $(CORNERS)

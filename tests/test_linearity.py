@@ -73,3 +73,17 @@ def test_header_without_vdd_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert linearity.main() == 1
+
+
+def test_without_klu_keeps_every_other_option():
+    header = ".lib models mos_tt\n.option seed=3 method=gear KLU reltol=1e-4\n.options klu\n.param vdd=1.2\n"
+    assert linearity.without_klu(header).splitlines() == [
+        ".lib models mos_tt", ".option seed=3 method=gear reltol=1e-4", ".param vdd=1.2"]
+
+
+def test_model_decks_compose():
+    noise = linearity.compose(linearity.NOISE_DECK.read_text(), "h", "n", {"vdd"})
+    step = linearity.compose(linearity.STEP_DECK.read_text(), "h", "n", {"vdd", "vddd"})
+    assert "noise v(outp,outn) vload" in noise and "klu" not in noise.lower()
+    assert "wrdata model_step_out.dat v(outp) v(outn)" in step
+    assert not any(line.startswith(".param vdd=") for line in step.splitlines())

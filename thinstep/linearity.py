@@ -1,4 +1,4 @@
-"""Linearity bench: the transistor code sweep of one corner and mismatch draw in one ngspice session."""
+"""Linearity bench: the transistor code sweep and the model's block runs of one corner and mismatch draw."""
 
 import os
 import re
@@ -6,10 +6,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, post
+from . import measure, model, post
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "linearity.sp"
+NOISE_DECK = ROOT / "benches" / "model_noise.sp"
+STEP_DECK = ROOT / "benches" / "model_step.sp"
 
 
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)")
@@ -59,16 +61,30 @@ def environment():
         raise measure.MeasureError(f"{missing.args[0]} is not set; run this through signoff") from None
 
 
-def simulate(folder, text):
+def simulate(folder, text, name="linearity_run"):
     """Runs one ngspice session in folder; fails on a non-zero exit or any error line."""
-    (folder / "linearity_run.sp").write_text(text)
-    with (folder / "linearity_run.log").open("w") as log:
-        result = subprocess.run(["ngspice", "-b", "linearity_run.sp"], cwd=folder, stdout=log,
+    (folder / f"{name}.sp").write_text(text)
+    with (folder / f"{name}.log").open("w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
-    errors = [line for line in (folder / "linearity_run.log").read_text().splitlines()
+    errors = [line for line in (folder / f"{name}.log").read_text().splitlines()
               if line.lower().startswith("error") or "simulation(s) aborted" in line.lower()]
     if result.returncode != 0 or errors:
-        raise measure.MeasureError(f"ngspice failed ({result.returncode}): {errors[:1]}")
+        raise measure.MeasureError(f"ngspice failed in {name} ({result.returncode}): {errors[:1]}")
+
+
+def without_klu(header):
+    """The header with KLU taken off its option lines, because KLU breaks .noise."""
+    lines = []
+    for line in header.splitlines():
+        words = line.split()
+        if words[:1] in ([".option"], [".options"]):
+            words = [word for word in words if word.lower() != "klu"]
+            if len(words) == 1:
+                continue
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -82,6 +98,13 @@ def main():
             raise measure.MeasureError("the corner header sets no vdd")
         simulate(folder, compose(DECK.read_text(), header, netlist, corner_parameters))
         post.linearity()
+
+        # Driver step and .noise, each in its own session at the same corner
+        plain = folder / "header_noklu.spice"
+        plain.write_text(without_klu(Path(header).read_text()))
+        simulate(folder, compose(NOISE_DECK.read_text(), plain, netlist, corner_parameters), "model_noise_run")
+        simulate(folder, compose(STEP_DECK.read_text(), header, netlist, corner_parameters), "model_step_run")
+        model.run(folder, post.supply())
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
