@@ -109,8 +109,9 @@ def static_head(title, up, options, load):
             "vdda vdda 0 {vdd}", *load, "vsup vsup 0 {vdd}", ""]
 
 
-FAST_OPTIONS = ["* OPTIONS", ".option reltol=1e-3 trtol=20",
-                "* Against reltol 1e-4 and trtol 7 this takes 60 % off the run, and the levels read move by under 0.002 LSB.", ""]
+FAST_OPTIONS = ["* OPTIONS", ".option reltol=1e-3 trtol=50",
+                "* reltol 1e-3 halves the run against 1e-4, and trtol 50 takes about 12 % more off it. Each moved the",
+                "* levels read by under 0.003 LSB.", ""]
 GATE_NAMES = [f"v(swp{k})" for k in range(CELLS)] + [f"v(swn{k})" for k in range(CELLS)]
 
 

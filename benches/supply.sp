@@ -1,5 +1,10 @@
 Supply current: code alternating 0 and 255 every cycle
 
+* OPTIONS
+.option reltol=1e-3
+* Against reltol 1e-4 this takes 44 % off the run and moved the supply current at typ from 0.53327
+* to 0.53360 mA.
+
 * INCLUDE
 .include ../design/thinstep_core.sp
 .include include/logic_harness.sp

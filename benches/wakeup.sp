@@ -1,5 +1,10 @@
 Wake-up: conversion at code 255, power-down for 300 ns, release
 
+* OPTIONS
+.option reltol=1e-3
+* Against reltol 1e-4 this takes 39 % off the run and moved the wake-up time at typ from 52.80 to
+* 53.46 ns.
+
 * INCLUDE
 .include ../design/thinstep_core.sp
 .include include/logic_harness.sp

@@ -98,8 +98,8 @@ def linearity_run(folder, bow, sfdr, error=MODEL_ERROR):
                comments="", header="frequency_mhz,level_dbfs")
     peak = np.max(np.abs(model - transistor))
     text(folder / "command.log", f"dnl_lsb = 0.1\ninl_lsb = {bow:.4f}\npin_ua = 10.0\nfull_scale_ua = 320.0\n"
-         f"model_inl_error_lsb = {peak:.4f}\nmodel_sfdr_dbc = {sfdr:.2f}\nsettle_tau_ns = 1.5\nglitch_major_pvs = 0.8\n"
-         "glitch_full_scale_pvs = 1.6\nclock_feedthrough_lsb = 0.02\nnoise_nv_rthz = 9.5\n")
+         f"model_inl_error_lsb = {peak:.4f}\nmodel_sfdr_dbc = {sfdr:.2f}\nsettle_lag_ns = 1.5\nglitch_major_pvs = 0.8\n"
+         "noise_nv_rthz = 9.5\n")
 
 
 def step_run(folder, tau=1.5e-9):
@@ -108,7 +108,7 @@ def step_run(folder, tau=1.5e-9):
     fall = np.where(time >= 140e-9, 1 - np.exp(-(time - 140e-9) / tau), 0.0)
     value = -SWING / 2 + SWING * (rise - fall)
     write(folder / "step_out.dat", ["time", "v(outp)", "v(outn)"], [time, 0.9 + value / 2, 0.9 - value / 2])
-    deck_logs(folder, "settle_ns = 8.4\n")
+    deck_logs(folder, "settle_ns = 8.4\nglitch_full_scale_pvs = 1.6\nglitch_full_scale_peak_lsb = 30.0\nclock_feedthrough_lsb = 0.02\n")
 
 
 def wakeup_run(folder, tau=10e-9):

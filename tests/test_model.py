@@ -136,7 +136,7 @@ def step_record(tau, glitch=0.0, width=0.3e-9):
         after_edge = time >= edges[index]
         elapsed = time[after_edge] - edges[index]
         value[after_edge] = after * 2e-3 + (before - after) * 2e-3 * np.exp(-elapsed / tau)
-        switched = model.transition_features(before, after)[3]
+        switched = model.transition_features(before, after)[1]
         pulse = np.exp(-0.5 * ((time - edges[index] - 1e-9) / width) ** 2) / (width * np.sqrt(2 * np.pi))
         value += glitch * switched * pulse
     return time, value
@@ -148,30 +148,40 @@ def test_linear_settling_gives_tau_times_the_change():
     for change in changes:
         assert change["area"] == pytest.approx(-tau * (change["after"] - change["before"]) * 2e-3, rel=0.01)
     dynamics = model.Dynamics(changes)
-    assert dynamics.coefficients[:2] == pytest.approx([-tau * 2e-3] * 2, rel=0.01)
-    assert np.max(np.abs(dynamics.coefficients[2:])) < 1e-3 * tau * 2e-3
+    assert dynamics.coefficients[0] == pytest.approx(-tau * 2e-3, rel=0.01)
+    assert abs(dynamics.coefficients[1]) < 1e-3 * tau * 2e-3
     assert feedthrough < 1e-6
 
 
-def test_binary_glitch_is_found_in_its_own_term():
+def test_glitch_is_found_in_its_own_term():
     tau, glitch = 1.5e-9, 0.3e-12
     dynamics = model.Dynamics(model.step_response(*step_record(tau, glitch))[0])
-    assert dynamics.coefficients[3] == pytest.approx(glitch, rel=0.02)
-    assert dynamics.coefficients[2] == pytest.approx(0.0, abs=0.02 * glitch)
+    assert dynamics.coefficients[1] == pytest.approx(glitch, rel=0.02)
+    assert dynamics.coefficients[0] == pytest.approx(-tau * 2e-3, rel=0.02)
     # The 127 to 128 change switches 15 binary units whichever way it goes.
     assert dynamics.area(127, 128) - dynamics.area(128, 127) == pytest.approx(-2 * tau * 2e-3, rel=0.02)
     assert dynamics.area(127, 128) + dynamics.area(128, 127) == pytest.approx(2 * 15 * glitch, rel=0.02)
+    assert dynamics.area(0, 255) == pytest.approx(15 * glitch - 255 * tau * 2e-3, rel=0.02)
+    assert dynamics.area(15, 16) == pytest.approx(15 * glitch - tau * 2e-3, rel=0.02)
+
+
+def test_transition_features():
+    assert list(model.transition_features(127, 128)) == [1, 15]
+    assert list(model.transition_features(128, 127)) == [-1, 15]
+    assert list(model.transition_features(0, 255)) == [255, 15]
+    assert list(model.transition_features(17, 16)) == [-1, 1]
+    assert list(model.transition_features(112, 128)) == [16, 0]
 
 
 def test_glitch_against_the_step_is_measured_from_the_level_before():
     time, value = step_record(1e-12)
     edges = model.FIRST_FALL + model.PERIOD * np.arange(len(model.STEP_CODES))
-    index = model.STEP_CODES.index(255)
+    index = model.STEP_CODES.index(128)
     # The rise waits 1 ns, 10 mV below the level before it
     dip = (time >= edges[index]) & (time < edges[index] + 1e-9)
     value[dip] = model.STEP_CODES[index - 1] * 2e-3 - 10e-3
     changes = model.step_response(time, value)[0]
-    rise = next(change for change in changes if change["after"] == 255)
+    rise = next(change for change in changes if change["after"] == 128)
     assert rise["against"] == pytest.approx(10e-3 * 1e-9, rel=0.05)
     assert rise["peak_against"] == pytest.approx(10e-3, rel=0.05)
 

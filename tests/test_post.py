@@ -117,6 +117,26 @@ def test_step_known_settling(folder, capsys):
     assert float(printed["settle_up_ns"]) == pytest.approx(tau_up * np.log(510) * 1e9, rel=0.01)
 
 
+@pytest.mark.parametrize("up_dip, down_dip", [(4e-3, 9e-3), (9e-3, 4e-3)])
+def test_step_glitches_and_feedthrough(folder, capsys, up_dip, down_dip):
+    time = np.linspace(0, 200e-9, 40001)
+    value = np.where((time >= 80e-9) & (time < 140e-9), 0.32, -0.32)
+    # 1 ns dips against each step, and a 0.2 LSB spike at 50 ns with the code held
+    value = value - up_dip * ((time >= 80e-9) & (time < 81e-9)) + down_dip * ((time >= 140e-9) & (time < 141e-9))
+    value[(time >= 80e-9) & (time < 81e-9)] = -0.32 - up_dip
+    value[(time >= 140e-9) & (time < 141e-9)] = 0.32 + down_dip
+    lsb = 0.64 / 255
+    value = value + 0.2 * lsb * ((time >= 50e-9) & (time < 50.5e-9))
+    transient_files(folder, "step", time, VDD - 0.32 + value / 2, VDD - 0.32 - value / 2)
+    post.step()
+    printed = figures(capsys)
+    assert float(printed["glitch_up_pvs"]) == pytest.approx(up_dip * 1e-9 * 1e12, rel=0.02)
+    assert float(printed["glitch_down_pvs"]) == pytest.approx(down_dip * 1e-9 * 1e12, rel=0.02)
+    assert float(printed["glitch_full_scale_pvs"]) == pytest.approx(9e-3 * 1e-9 * 1e12, rel=0.02)
+    assert float(printed["glitch_full_scale_peak_lsb"]) == pytest.approx(9e-3 / lsb, rel=0.01)
+    assert float(printed["clock_feedthrough_lsb"]) == pytest.approx(0.2, rel=0.01)
+
+
 def test_ramp_fails_on_mid_rail_gates(folder):
     time = np.linspace(0, 5200e-9, 5201)
     transient_files(folder, "ramp", time, VDD + 0 * time, VDD + 0 * time, gate_value=VDD / 2)

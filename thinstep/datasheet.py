@@ -29,8 +29,8 @@ STEP_UP, STEP_DOWN, STEP_END = 80e-9, 140e-9, 200e-9
 FIXED_VIEWS = {"unit_mc": "schematic (single units)", "baseline_unit_mc": "schematic (single units)",
                "logic": "RTL", "flow": "routed logic"}
 MODEL_FIGURES = ("model_sfdr_dbc", "model_inl_error_lsb")
-NOMINAL_FIGURES = ("glitch_major_pvs", "glitch_full_scale_pvs", "clock_feedthrough_lsb", "noise_nv_rthz",
-                   "settle_tau_ns", "pin_ua")
+NOMINAL_FIGURES = ("glitch_major_pvs", "noise_nv_rthz", "settle_lag_ns", "pin_ua")
+STEP_FIGURES = ("glitch_full_scale_pvs", "glitch_full_scale_peak_lsb", "clock_feedthrough_lsb")
 INL_HEADER = ["code", "transistor_inl_lsb", "model_inl_lsb", "transistor_dnl_lsb", "model_dnl_lsb"]
 SPECTRUM_HEADER = ["frequency_mhz", "level_dbfs"]
 TONE_MHZ = 4.895
@@ -505,7 +505,9 @@ def gather(run, config, baseline, baseline_mc, layout):
     nominal_figures = {name: {one.corner: (figure(one, name), one) for one in nominal_runs} for name in NOMINAL_FIGURES}
 
     # Step, wake-up and power-down
-    steps = {one.corner: (one, *step_curve(one.folder)) for one in nominal(runs_of(spec, "step", corners), corners, spec / "step")}
+    step_runs = nominal(runs_of(spec, "step", corners), corners, spec / "step")
+    nominal_figures |= {name: {one.corner: (figure(one, name), one) for one in step_runs} for name in STEP_FIGURES}
+    steps = {one.corner: (one, *step_curve(one.folder)) for one in step_runs}
     wakeups = {one.corner: (one, *wakeup_curve(one.folder))
                for one in nominal(runs_of(spec, "wakeup", corners), corners, spec / "wakeup")}
     standby = [(one, figure(one, "ipd_vddd_ua")) for one in runs_of(spec, "powerdown", corners)]
@@ -708,14 +710,14 @@ def band(result, parameter, conditions):
             f"{result.row.bench}, {views(result)}"]
 
 
-def logged(inputs, name, parameter, conditions, unit, model=False):
-    """A figure of the linearity logs without mismatch, over the corners."""
+def logged(inputs, name, parameter, conditions, unit, model=False, bench="linearity"):
+    """A figure of the logs without mismatch, over the corners."""
     values = inputs.nominal_figures[name]
     typical = values[inputs.config.typical][0]
     numbers = [value for value, _ in values.values()]
     where = "model" if model else ", ".join(sorted({view(one) for _, one in values.values()}))
     return [parameter, conditions, number(min(numbers)), number(typical), number(max(numbers)), unit, "", "",
-            f"linearity, {where}"]
+            f"{bench}, {where}"]
 
 
 def characteristics(inputs):
@@ -734,10 +736,15 @@ def characteristics(inputs):
         worst_only(results["model_agreement"], parameter="Model INL against transistor INL",
                    conditions="same draw, every code"),
         corner_spread(inputs, results["settling"], parameter="Full-scale step settling to 0.5 LSB", conditions="no mismatch"),
-        logged(inputs, "settle_tau_ns", "Settling time constant", "model fit to the step run", "ns", model=True),
-        logged(inputs, "glitch_major_pvs", "Glitch impulse, code 127 to 128", "model fit to the step run", "pV s", model=True),
-        logged(inputs, "glitch_full_scale_pvs", "Glitch impulse, full-scale step", "model fit to the step run", "pV s", model=True),
-        logged(inputs, "clock_feedthrough_lsb", "Clock feedthrough", "code held, model fit to the step run", "LSB", model=True),
+        logged(inputs, "settle_lag_ns", "Settling lag, driver delay and output time constant",
+               "error area of a one-LSB change over its size, driver step", "ns", model=True),
+        logged(inputs, "glitch_major_pvs", "Glitch impulse, code 127 to 128",
+               "mean error area of the two directions, driver step", "pV s", model=True),
+        logged(inputs, "glitch_full_scale_pvs", "Glitch impulse, full-scale step",
+               "area against the step's direction, the larger of up and down", "pV s", bench="step"),
+        logged(inputs, "glitch_full_scale_peak_lsb", "Glitch peak, full-scale step",
+               "against the step's direction", "LSB", bench="step"),
+        logged(inputs, "clock_feedthrough_lsb", "Clock feedthrough", "code held, peak", "LSB", bench="step"),
         logged(inputs, "noise_nv_rthz", "Output noise density", "mid-scale, estimate from .noise", "nV/rtHz"),
         corner_spread(inputs, results["wakeup"], parameter="Wake-up to 0.5 LSB of full scale",
                       conditions="after 300 ns of power-down, 0.2 pF on the reference"),
@@ -958,8 +965,9 @@ def document(inputs, names, layout_link, sources):
         "measured in the same run, and the pin current is listed beside it.",
         "- Model: in the same run, the model is fitted to block runs of that corner and draw (cell currents, output "
         "resistance, a driver step and .noise). Its INL is compared with the transistor sweep code by code. SFDR comes "
-        "from a 4096-point spectrum of the model output, with the fitted settling, glitches and noise. The glitch "
-        "impulses, clock feedthrough and settling time constant are read from the fitted step run.",
+        "from a 4096-point spectrum of the model output, with the fitted settling, glitches and noise. The settling "
+        "lag and the glitch impulse of the major transition come from the model's driver step, and the "
+        "full-scale glitch and the clock feedthrough from the step bench.",
         "- Noise: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise "
         "density is an estimate from .noise at mid-scale.",
         "- Step: code 0 to 255 at 80 ns and back at 140 ns. Settling is the time from the edge to the last entry "

@@ -122,3 +122,31 @@ def settle_time(time, value, start, tolerance, final=None):
     span = value[last + 1] - value[last]
     fraction = (edge - value[last]) / span if span else 0.0
     return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def window(time, value, first, last):
+    """The record from first to last, with both ends interpolated."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if not time[0] <= first < last <= time[-1]:
+        raise MeasureError("a window lies outside the record")
+    inside = (time > first) & (time < last)
+    grid = np.concatenate([[first], time[inside], [last]])
+    return grid, np.interp(grid, time, value)
+
+
+def area(time, value):
+    """Trapezoidal integral of value over time."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    return float(np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2))
+
+
+def excursion(time, value, first, last, start, end):
+    """Area and peak of the part of value between first and last that lies beyond start, away from end.
+
+    This is the glitch against a step from start to end.
+    """
+    if end == start:
+        raise MeasureError("a step needs two different levels")
+    grid, values = window(time, value, first, last)
+    against = np.clip(-np.sign(end - start) * (values - start), 0, None)
+    return area(grid, against), float(against.max())

@@ -21,7 +21,7 @@ SWEEP = 256
 PATTERNS = ((255, 0.0), (255, 0.16), (255, 0.32), (0, 0.32), (0, 0.16), (0, 0.0), (127, 0.0), (128, 0.0))
 NOISE_CODE = 128
 # Codes of the driver step, one a clock cycle; the first two write every latch.
-STEP_CODES = (127, 127, 128, 127, 255, 0)
+STEP_CODES = (127, 127, 128, 127)
 PERIOD = 20e-9
 FIRST_FALL = 20e-9
 BEFORE_UPDATE = 0.2e-9
@@ -112,20 +112,9 @@ def cell_model(patterns):
 
 # DYNAMIC PART
 def transition_features(before, after):
-    """Signed and unsigned switched weight of the unary and the binary cells, in LSB."""
+    """Signed weight of the cells that switch, and weight of the binary cells that switch, in LSB."""
     change = BITS[after] - BITS[before]
-    return np.array([np.sum(WEIGHTS * change * UNARY), np.sum(WEIGHTS * change * ~UNARY),
-                     np.sum(WEIGHTS * np.abs(change) * UNARY), np.sum(WEIGHTS * np.abs(change) * ~UNARY)], dtype=float)
-
-
-def _area(time, value):
-    return float(np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2))
-
-
-def _span(time, value, first, last):
-    inside = (time > first) & (time < last)
-    grid = np.concatenate([[first], time[inside], [last]])
-    return grid, np.interp(grid, time, value)
+    return np.array([np.sum(WEIGHTS * change), np.sum(WEIGHTS * np.abs(change) * ~UNARY)], dtype=float)
 
 
 def step_response(time, value, codes=STEP_CODES, first_fall=FIRST_FALL, period=PERIOD):
@@ -144,31 +133,37 @@ def step_response(time, value, codes=STEP_CODES, first_fall=FIRST_FALL, period=P
     for index in range(1, len(codes)):
         if codes[index] == codes[index - 1]:
             continue
-        grid, window = _span(time, value, edges[index], edges[index] + period - BEFORE_UPDATE)
+        first, last = edges[index], edges[index] + period - BEFORE_UPDATE
+        grid, window = measure.window(time, value, first, last)
         initial, final = levels[index - 1], levels[index]
-        direction = np.sign(final - initial)
-        against = np.clip(-direction * (window - initial), 0, None)
-        changes.append({"before": codes[index - 1], "after": codes[index], "area": _area(grid, window - final),
-                        "against": _area(grid, against), "peak_against": float(against.max())})
+        against, peak = measure.excursion(time, value, first, last, initial, final)
+        changes.append({"before": codes[index - 1], "after": codes[index], "area": measure.area(grid, window - final),
+                        "against": against, "peak_against": peak})
     if not changes:
         raise measure.MeasureError("the step holds no code change")
     # Clock feedthrough from the cycles that repeat a code
     held = [index for index in range(1, len(codes)) if codes[index] == codes[index - 1]]
     feedthrough = 0.0
     for index in held:
-        grid, window = _span(time, value, edges[index] - period / 2, edges[index] + period - BEFORE_UPDATE)
+        grid, window = measure.window(time, value, edges[index] - period / 2, edges[index] + period - BEFORE_UPDATE)
         feedthrough = max(feedthrough, float(np.max(np.abs(window - levels[index]))))
     return changes, levels, feedthrough
 
 
 class Dynamics:
-    """Error area of a code change, linear in the switched weights of the unary and binary cells."""
+    """Error area of a code change: the settling of the code step, and a glitch that grows with
+    the weight of the binary cells that switch, whichever way they go.
+
+    A fit of six codes at typ gave the unary cells about a tenth of the binary cells' glitch for
+    each unit switched, so the unary glitch is left out and the driver step needs only the major
+    transition in both directions.
+    """
 
     def __init__(self, changes):
         features = np.array([transition_features(change["before"], change["after"]) for change in changes])
         areas = np.array([change["area"] for change in changes])
         if np.linalg.matrix_rank(features) < features.shape[1]:
-            raise measure.MeasureError("the step's code changes cannot separate the glitch terms")
+            raise measure.MeasureError("the step's code changes cannot separate settling from glitch")
         self.coefficients, *_ = np.linalg.lstsq(features, areas, rcond=None)
 
     def area(self, before, after):
@@ -183,8 +178,8 @@ def noise_rms(frequency, density, band=RATE / 2):
         raise measure.MeasureError("the noise record does not reach the band edge")
     if np.any(density < 0) or not np.all(np.isfinite(density)):
         raise measure.MeasureError("the noise density is negative or not finite")
-    grid, power = _span(frequency, density ** 2, frequency[0], band)
-    return float(np.sqrt(_area(grid, power)))
+    grid, power = measure.window(frequency, density ** 2, frequency[0], band)
+    return float(np.sqrt(measure.area(grid, power)))
 
 
 # SPECTRUM
@@ -287,9 +282,11 @@ def run(folder, vdd):
     lsb_volts = measure.lsb(levels)
 
     time, value = _step_reads(folder, vdd)
-    changes, held, feedthrough = step_response(time, value)
+    changes, held, _ = step_response(time, value)
     dynamics = Dynamics(changes)
-    step_lsb = (held[STEP_CODES.index(255)] - held[STEP_CODES.index(0)]) / 255
+    step_lsb = held[STEP_CODES.index(128)] - held[STEP_CODES.index(127)]
+    if step_lsb <= 0:
+        raise measure.MeasureError("the driver step does not rise from 127 to 128")
     frequency, density = _noise_reads(folder)
     noise = noise_rms(frequency, density)
 
@@ -304,12 +301,10 @@ def run(folder, vdd):
     print(f"model_inl_lsb = {abs(measure.worst(model_inl)):.4f}")
     print(f"model_sfdr_dbc = {sfdr(levels_db):.2f}")
     print(f"model_static_sfdr_dbc = {sfdr(static_db):.2f}")
-    print(f"settle_tau_ns = {-dynamics.coefficients[0] / step_lsb * 1e9:.3f}")
+    # Driver delay and output time constant together, from the error area of a one-LSB change
+    print(f"settle_lag_ns = {-dynamics.coefficients[0] / step_lsb * 1e9:.3f}")
     # The one-LSB settling cancels between the two directions of the major transition.
     print(f"glitch_major_pvs = {(by_change[(127, 128)]['area'] + by_change[(128, 127)]['area']) / 2 * 1e12:.3f}")
-    print(f"glitch_full_scale_pvs = {by_change[(255, 0)]['against'] * 1e12:.3f}")
-    print(f"glitch_full_scale_peak_lsb = {by_change[(255, 0)]['peak_against'] / step_lsb:.2f}")
-    print(f"clock_feedthrough_lsb = {feedthrough / step_lsb:.3f}")
     print(f"noise_nv_rthz = {np.interp(1e6, frequency, density) * 1e9:.3f}")
     print(f"noise_rms_lsb = {noise / lsb_volts:.4f}")
 

@@ -134,6 +134,10 @@ def _window(data, first, last, value=None):
     return time[keep], (differential(data) if value is None else value)[keep]
 
 
+# Stretches of the step bench that hold their code across clock edges, a period clear of a step
+HELD = ((30e-9, 60e-9 - BEFORE_UPDATE), (100e-9, 140e-9 - BEFORE_UPDATE), (160e-9, 200e-9 - BEFORE_UPDATE))
+
+
 def step():
     data = transient("step")
     up, down, end = 80e-9, 140e-9, 200e-9
@@ -145,6 +149,22 @@ def step():
     print(f"settle_up_ns = {rise * 1e9:.3f}")
     print(f"settle_down_ns = {fall * 1e9:.3f}")
     print(f"settle_ns = {max(rise, fall) * 1e9:.3f}")
+
+    # Glitch against each step, and clock feedthrough over cycles that hold their code
+    lsb = (high - low) / 255
+    time, value = data["time"], differential(data)
+    start = measure.sample(time, value, [up - BEFORE_UPDATE])[0]
+    up_area, up_peak = measure.excursion(time, value, up, down - BEFORE_UPDATE, start, high)
+    down_area, down_peak = measure.excursion(time, value, down, end - BEFORE_UPDATE, high, low)
+    print(f"glitch_up_pvs = {up_area * 1e12:.3f}")
+    print(f"glitch_down_pvs = {down_area * 1e12:.3f}")
+    print(f"glitch_full_scale_pvs = {max(up_area, down_area) * 1e12:.3f}")
+    print(f"glitch_full_scale_peak_lsb = {max(up_peak, down_peak) / lsb:.2f}")
+    feedthrough = 0.0
+    for first, last in HELD:
+        grid, held = measure.window(time, value, first, last)
+        feedthrough = max(feedthrough, float(np.max(np.abs(held - held[-1]))))
+    print(f"clock_feedthrough_lsb = {feedthrough / lsb:.3f}")
 
 
 MIRROR_NODES = ["v(xdut.xbias.input)", "v(xdut.xbias.gate)", "v(xdut.xbias.cascode)"]

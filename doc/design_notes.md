@@ -143,3 +143,20 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Tried over the first 1,000 ns, against a reference at reltol 1e-4 and a 1 ns maximum step: xtrtol 20, 30 and 50 (timestep too small at typ at 1.40 us and at slow_cold at 3.49 us, 911 ns and 310 ns), itl4 40, gmin 1e-10, gear order 3, a 10 ns maximum step, looser vntol and abstol (3 % fewer iterations), trapezoidal integration with reltol 1e-2 (levels 0.018 LSB off), chgtol 1e-12 (wrong output), clock and data edges of 1 ns (wrong codes) and 2 ns (code 32 0.29 LSB off).
 - Fix: `set xtrtol=10` in the control block, 909, 906 and 789 s at typ, slow_cold and fast_hot, read levels within 0.0016 LSB of the reference, and a 40-minute time-out. In clean-clone CI runs the three ramps took 679 to 816 s with eight runs at once. The 10-minute run is not met.
 
+
+## Noise analysis without an operating point
+- Seen: the model's `.noise` session at mid-scale stopped with "Too many iterations without convergence", after an `.op` of the same circuit had converged through dynamic gmin stepping.
+- Cause: the noise analysis solves its own operating point again, and the input source vload had no AC value.
+- Fix: `itl1=400` in the noise deck and `ac 1` on vload. The session then converges through gmin stepping and takes about 9 s, most of it the operating point. Which of the two changes was needed was not separated. The separate `.op` was dropped to save its 7 s, so the noise session reads no gate levels; its switch gates come from kit inverters with rail inputs, as in the sweep, whose levels are checked.
+
+## Model runs over the CPU budget
+- Seen: with a driver step of seven codes at a 0.2 ns maximum step (47 s) beside the sweep (about 160 s) and the noise session (9 s), a linearity draw would have taken about 215 s. A first cut with six codes at a 0.5 ns maximum step (about 37 s) still gave 304.8 CPU minutes in a clean-clone CI run (200 s a linearity run), over the 300-minute cap.
+- Tried on the driver step, against the 0.2 ns run at typ: a 1 ns maximum step (34 s, the settled full-scale level 2.8 mV off), trtol 20 (major-transition areas moved by 1.3 pV s), reltol 3e-3 (30 s, the full-scale glitch lobe 16 % lower). Its operating point alone takes about 6 s, through gmin stepping, and `rshunt` did not avoid that. On the sweep, against the normal deck at typ and slow_cold: holds of 6 ns (levels up to 0.16 LSB off), maximum steps of 5 and 10 ns (8 % faster, levels 0.03 LSB off), reltol 3e-3 and 1e-2 (4 % and 7 % faster), looser vntol and abstol (5 %), backward Euler (slower), the sparse solver instead of KLU (16 % slower, so .noise could not join the sweep's session), trtol 20 and 50 (9 % and 12 % faster, levels within 0.003 LSB), and a Gray code order with one cell changing a step (INL moved by 0.024 LSB; its time was not compared under equal load).
+- Fix: trtol 50 in the sweep, and a driver step of four codes (127, 127, 128, 127) at a 0.5 ns maximum step. The six-code step had fitted four glitch terms: settling areas of -4.7 to -4.8 pV s a unit for unary and binary cells alike, and a glitch that does not change sign with the step of 0.27 to 0.34 pV s a binary unit against 0.025 to 0.035 pV s a unary unit. The four-code step fits the settling and the binary glitch alone from the major transition, which moved the model's SFDR by 0.03 to 1.1 dB against the four-term fit over six runs of the CI above (typ, slow_cold and fast_hot without mismatch, and three draws). A single glitch term for every unit switched, fitted the same way, moved it by up to 8 dB, so it was not used. The glitch of the full-scale step and the clock feedthrough, which the model does not need, are read from the step bench instead.
+- Also: reltol 1e-3 in the wake-up and supply decks, as in the ramp. At typ the wake-up run went from 246 to 151 s and its time from 52.80 to 53.46 ns, and the supply run from 200 to 112 s and its current from 0.53327 to 0.53360 mA. The step bench, whose settling sits 1.9 ns inside its row at slow_cold, keeps reltol 1e-4.
+- Left: the aim of 200 CPU minutes for the whole of CI is missed (README, CPU table).
+
+## Glitch of the major transition read as nothing
+- Seen: the first measure of the glitch impulse, the area of the output's excursion against the step's direction, read 0.003 pV s at the 127-to-128 change at typ, while the error areas of that change and of 128-to-127 read -1.9 and +11.5 pV s.
+- Cause: at the major transition the binary cells' glitch goes the same way in both directions, so it adds to one direction's settling and takes from the other's rather than showing as a lobe against the step.
+- Fix: the glitch impulse of the major transition is the mean of the error areas of the two directions, in which the one-LSB settling cancels. The full-scale step keeps the lobe against its direction, as read in review.
