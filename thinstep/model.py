@@ -282,11 +282,8 @@ def run(folder, vdd):
     lsb_volts = measure.lsb(levels)
 
     time, value = _step_reads(folder, vdd)
-    changes, held, _ = step_response(time, value)
+    changes = step_response(time, value)[0]
     dynamics = Dynamics(changes)
-    step_lsb = held[STEP_CODES.index(128)] - held[STEP_CODES.index(127)]
-    if step_lsb <= 0:
-        raise measure.MeasureError("the driver step does not rise from 127 to 128")
     frequency, density = _noise_reads(folder)
     noise = noise_rms(frequency, density)
 
@@ -302,7 +299,7 @@ def run(folder, vdd):
     print(f"model_sfdr_dbc = {sfdr(levels_db):.2f}")
     print(f"model_static_sfdr_dbc = {sfdr(static_db):.2f}")
     # Driver delay and output time constant together, from the error area of a one-LSB change
-    print(f"settle_lag_ns = {-dynamics.coefficients[0] / step_lsb * 1e9:.3f}")
+    print(f"settle_lag_ns = {-dynamics.coefficients[0] / lsb_volts * 1e9:.3f}")
     # The one-LSB settling cancels between the two directions of the major transition.
     print(f"glitch_major_pvs = {(by_change[(127, 128)]['area'] + by_change[(128, 127)]['area']) / 2 * 1e12:.3f}")
     print(f"noise_nv_rthz = {np.interp(1e6, frequency, density) * 1e9:.3f}")

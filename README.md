@@ -23,37 +23,59 @@ bank is built from the same unit, so full scale tracks the array over the corner
 The source array is drawn and extracted (capacitance only), and every bench of the whole DAC
 simulates that extracted array; the bias block, drivers and switches are schematics, with an
 estimated 100 fF of wiring on each output. Unless a section says otherwise, the figures come from
-the `signoff run` steps of a clean-clone `.ci/run` of 2026-12-25 on commit 252f8d1, whose
-circuits, benches and scripts are those of this commit ("extracted array" in the View column).
-The model is not built yet, so no figure comes from it. Mismatch figures are the worst of the
-draws named.
+the `signoff run` steps of a clean-clone `.ci/run` on commit {CI_COMMIT}, whose circuits, benches and
+scripts are those of this commit. The View column says whether a figure comes from the extracted
+array, a schematic or the model. Mismatch figures are the worst of the draws named.
 
 | Row | Specification | typ | slow_cold | fast_hot | Bench | View |
 |---|---|---|---|---|---|---|
 | Ramp step error (function_typ, function) | 0.5 LSB at most | 0.0021 LSB | 0.0027 LSB | 0.0017 LSB | ramp | extracted array |
-| DNL, worst code | 0.5 LSB at most | 0.28 LSB | 0.35 LSB | 0.24 LSB | linearity, 20 draws | extracted array |
+| DNL, worst code | 0.5 LSB at most | 0.28 LSB | 0.34 LSB | 0.24 LSB | linearity, 20 draws | extracted array |
 | INL, endpoint fit | 1.0 LSB at most | 0.42 LSB | 0.50 LSB | 0.37 LSB | linearity, 20 draws | extracted array |
-| Wake-up to 0.5 LSB | 100 ns at most | 52.8 ns | 52.0 ns | 44.1 ns | wakeup | extracted array |
+| Wake-up to 0.5 LSB | 100 ns at most | 53.5 ns | 52.3 ns | 45.7 ns | wakeup | extracted array |
 | Full-scale step settling | 12 ns at most | 8.39 ns | 10.10 ns | 6.89 ns | step | extracted array |
-| Supply current, toggling | 1.0 mA at most | 0.533 mA |  |  | supply | extracted array |
+| SFDR, -1 dBFS at 4.895 MHz | 50 dBc at least (stretch 56) | 57.26 dBc | 55.22 dBc | 58.91 dBc | linearity, 20 draws (stretch missed at slow_cold draw 20) | model |
+| Model INL against transistor INL | 0.25 LSB at most | 0.036 LSB | 0.033 LSB | 0.037 LSB | linearity, 20 draws | model against extracted array |
+| Supply current, toggling | 1.0 mA at most | 0.534 mA |  |  | supply | extracted array |
 | Power-down current at 20 us (change over the last microsecond 0.000 uA; vddd 0.134 uA) | 5 uA at most (stretch 0.5, met) |  |  | 0.446 uA | powerdown | extracted array |
-| SFDR, worst of 20 draws | 50 dBc at least | not built (model) |  |  |  |  |
-| Model INL against transistors | 0.25 LSB at most | not built (model) |  |  |  |  |
+| Logic bench failures | 0 | 0 of 2332 checks |  |  | logic | RTL |
+| Unknown outputs after reset | 0 | 0 of 95 checks |  |  | logic | RTL |
+| Setup and hold slack, slow and fast corners, 5 % derate | 0 ns at least | 7.585 / 0.127 ns |  |  | flow | routed logic |
+| Routing violations | 0 | 0 |  |  | flow | routed logic |
 | Unit current sigma (own row) | 2.2 % at most | 1.56 to 1.62 % | 1.86 to 1.93 % | 1.35 to 1.40 % | unit_mc, 2 seeds of 200 units | schematic (single units) |
 | Full scale, no mismatch (own row) | 306 to 332 uA | 319.59 uA | 310.04 uA | 327.76 uA | linearity | extracted array |
 | Full scale, 20 draws a corner (own row) | 306 to 332 uA | 281.75 to 343.73 uA | 266.07 to 337.85 uA | 294.50 to 349.66 uA | linearity, 20 draws (missed: 9, 14 and 9 draws outside; pending) | extracted array |
+| SFDR without mismatch (own row, planted model fault) | 50 dBc at least | 68.57 dBc | 68.49 dBc | 68.62 dBc | linearity | model |
 | Lowest tail in a step, MSB / 1-unit cell (own rows) | 0.3 V at least | 0.629 / 0.626 V | 0.442 / 0.438 V | 0.816 / 0.814 V | step | extracted array |
 | Power-down current, latches started flipped (own row) | 5 uA at most |  |  | 0.446 uA | powerdown_flipped | extracted array |
-| Wake-up after 20 ns of power-down (own row) | 100 ns at most |  |  | 65.3 ns | wakeup_short | extracted array |
-| Wake-up, 0 pF on the reference (own row) | 100 ns at most |  |  | 82.8 ns | wakeup_no_cpin | extracted array |
+| Wake-up after 20 ns of power-down (own row) | 100 ns at most |  |  | 65.9 ns | wakeup_short | extracted array |
+| Wake-up, 0 pF on the reference (own row) | 100 ns at most |  |  | 82.9 ns | wakeup_no_cpin | extracted array |
 | Wake-up, 0.5 pF on the reference (own row) | 100 ns at most |  | 86.8 ns |  | wakeup_large_cpin | extracted array |
 | Array DNL from the 19 cell currents (array_dnl) | 0.5 LSB at most | 0.30 LSB | 0.35 LSB | 0.26 LSB | array_cells, 20 draws | extracted array alone |
+
+Figures of the same runs that no row judges:
+
+| Figure | typ | slow_cold | fast_hot | Bench | View |
+|---|---|---|---|---|---|
+| Glitch of the full-scale step, area against the step (larger of up and down) | 18.7 pV s | 19.9 pV s | 17.9 pV s | step | extracted array |
+| Glitch peak of the full-scale step, against the step | 31.7 LSB | 23.2 LSB | 40.5 LSB | step | extracted array |
+| Clock feedthrough with the code held, peak | 0.157 LSB | 0.158 LSB | 0.151 LSB | step | extracted array |
+| Glitch impulse of the major transition (mean of 127 to 128 and back) | {GM_T} pV s | {GM_S} pV s | {GM_F} pV s | linearity, driver step | model |
+| Settling lag of a one-LSB change (driver delay and output time constant) | {LAG_T} ns | {LAG_S} ns | {LAG_F} ns | linearity, driver step | model |
+| Output noise density at 1 MHz, mid-scale (estimate from .noise) | 7.86 nV/rtHz | 7.68 nV/rtHz | 7.81 nV/rtHz | linearity | extracted array |
+| Model DNL against transistor DNL, worst of 63 runs | 0.011 LSB |  |  | linearity | model against extracted array |
 
 The ramp runs without mismatch, so its step error shows that every code converts in time, not
 how well the units match. Full scale with mismatch stays in signoff/pending: the 60 draws run
 from 266.07 to 349.66 uA, 32 of them outside the band, mostly from the bias mirror on the 10 uA node, and three attempts with larger or
 held mirror devices met the band only by waking in 160 to 440 ns (doc/design_notes.md,
 "Full scale spreads with mismatch").
+
+The SFDR row holds at every draw. Its worst, 55.22 dBc at slow_cold draw 20, is the draw with
+the worst INL (0.50 LSB), and misses the 56 dBc stretch goal, which every other draw meets (next
+57.26 dBc at typ draw 20). Without mismatch the model gives 68.5 to 68.6 dBc, near the 67.86 dBc
+of an ideal 8-bit transfer, so the spurs come from the draws' unit errors; the dynamic terms
+moved the SFDR of a draw by about 1 dB against its static transfer alone.
 
 ### Crossings
 
