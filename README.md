@@ -148,6 +148,46 @@ DRC, LVS and extraction and the row array_dnl: in the same CI run DRC is clean, 
 
 ![source array](doc/layout_array.png)
 
+### Error and noise model
+
+thinstep/model.py runs inside the linearity bench, once for each corner and draw, and is fitted
+to three block runs of that run:
+
+| Block run | Session | What the model takes from it | CPU a run |
+|---|---|---|---|
+| Eight cell patterns after the code sweep: codes 255 and 0 with the load supply raised by 0, 0.16 and 0.32 V, and codes 127 and 128 | the sweep's own session, so the same draw | each cell's current as a quadratic in its output node's voltage (a 0 V source in every tail), and each load's resistance as a line in its current | {PATTERN_CPU} |
+| `.noise` at code 128, without KLU | its own session | output noise density, integrated to 25 MHz and added to the samples as white noise with a fixed seed; an estimate, because ngspice's devices are silent in transient and it has no periodic noise analysis | {NOISE_CPU} |
+| Driver step: codes 127, 127, 128 and 127 through kit buffers, the real drivers and 1 pF loads | its own session | the error area of a code change: a settling lag times the code step, and a glitch that grows with the weight of the binary cells that switch, whichever way | {STEP_CPU} |
+
+The model solves each output node against its load for every code, so the code-dependent output
+resistance against the 1 kOhm loads comes in with the unit and cell errors. Its INL is compared
+at every code with the transistor INL of the same sweep, which is never used to fit it
+(model_inl_error_lsb). For the spectrum, each sample is the mean output over its 20 ns period: the
+static level of the code, plus the fitted error area of the change into it over the period, plus
+noise. The tone is -1 dBFS at 401/4096 of 50 MHz (4.8950 MHz), coherent over 4096 samples, with no
+window; model_sfdr_dbc is the tone against the largest other bin. The samples are not divided by
+the sinc of the hold, so spurs near 25 MHz are not lowered by it. An ideal 8-bit transfer gives
+67.86 dBc for this tone.
+
+A fit of six codes (127, 127, 128, 127, 255, 0) in the first CI run gave the unary cells about a
+tenth of the binary cells' glitch for each unit switched, and the four-code step that replaced it
+moved the SFDR by 0.03 to 1.1 dB (doc/design_notes.md, "Model runs over the CPU budget"). The
+glitch of the full-scale step and the clock feedthrough, which the model does not need, are read
+from the step bench. `make model CORNER=ss` runs the bench at one corner without mismatch and
+writes the INL and spectrum plots under build/model/.
+
+### Logic and flow
+
+| Check | Command | Result |
+|---|---|---|
+| Self-checking bench: every code in three orders through the register and decoder against an independent reference model, resets asynchronously in four clock phases, one-cycle latency, outputs that change between clock edges | benches/logic/thinstep_logic_tb.sv, `python3 -m thinstep.logic` | failures = 0 of 2,332 checks |
+| Reset test: every output bit after reset with d unknown and no clock, at five instants | benches/logic/thinstep_logic_reset_tb.sv | reset_unknowns = 0 of 95 checks |
+| Stock OpenROAD flow for ihp-sg13g2 (flow/), slow and fast corners, 5 % derate, 50 MHz, outputs 11 ns before the next edge (the 9 ns output budget) | `python3 -m thinstep.flow` | setup slack 7.585 ns, hold slack 0.127 ns (fast corner), 0 violations after detailed routing; 48 CPU seconds |
+
+The flow routes the 71 cells of the logic in a 94 x 94 um die, whose core is the smallest that
+takes the stock grid's straps. The reset input is a false path, because it has no phase relation
+to clk and its release can cost one sample only.
+
 ## Blocks
 
 | Block | File | Contents |
@@ -185,7 +225,7 @@ outp - outn rises with the code.
 
 Two commands set up a fresh machine and run the main job and the tests:
 
-    make sim CORNER=typ     # ramp, wake-up and step of the whole DAC at one corner
+    make sim CORNER=typ     # ramp, wake-up and step of the whole DAC at one corner (tt, ss, ff also name corners)
     make test               # regenerated netlists compared, then pytest
 
 Both install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest,
@@ -193,7 +233,9 @@ klayout), build the logic for ngspice's d_cosim and draw the array first. Other 
 
 | Target | Runs |
 |---|---|
-| `make mc SEEDS=20` | linearity (DNL, INL, full scale) over 20 fixed seeds at the three corners |
+| `make mc SEEDS=20` | linearity (DNL, INL, full scale, and the model's INL error and SFDR) over 20 fixed seeds at the three corners |
+| `make model CORNER=ss` | linearity and its model at one corner without mismatch, with the model's INL and spectrum plots in build/model/ |
+| `make datasheet` | doc/datasheet.md and its plots, from the last `signoff run` in build/signoff/thinstep and the folders of `make baseline` |
 | `make unit-mc` | unit Monte Carlo at the three corners |
 | `make bias`, `make bias-crossing` | bias bench at the three corners, and at ff, 85 C, 1.08 V |
 | `make wakeup-cases` | wake-up after 20 ns and 10 us of power-down, and with 0 and 0.5 pF on the reference, at the three corners |
