@@ -73,8 +73,9 @@ model: setup
 	$(SIM) linearity --samples 0 --corner $(call corner_name,$(CORNER))
 	$(PYTHON) -m thinstep.model --plot build/signoff/thinstep.sim.linearity/spec/linearity/$(call corner_name,$(CORNER)) build/model
 
+# SOURCE names where build/signoff/thinstep was made, for example SOURCE="clean-clone CI of commit abc1234".
 datasheet:
-	$(PYTHON) -m thinstep.datasheet
+	$(PYTHON) -m thinstep.datasheet $(if $(SOURCE),--source "$(SOURCE)")
 
 unit-mc: setup
 	$(SIM) unit_mc --samples 2 --corner $(CORNERS)

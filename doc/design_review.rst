@@ -121,7 +121,7 @@ the test or run that covers it. Results are from the schematic unless a row says
        reltol 1e-3; the ramp runs at reltol 3e-3 with a 4 ns maximum step. Samples, corners and
        limits are as locked and every code is simulated.
      - CPU table in the README from the run logs; ``.ci/run`` prints the total.
-     - 244.2 CPU minutes in the clean-clone CI of commit 252f8d1 (38 minutes of wall time on 8 cores), and 267.9 in that of commit 4cb3706 with the same circuits: under 300, above the 200-minute aim. Linearity 170.0 minutes (63 runs of 140 to 185 s; 163 to 170 s a run pinned to two cores), ramps 36.6 minutes; the README's CPU table has every bench. On 2 cores that is 122 to 134 minutes of wall time, over the 120-minute limit: the aim is missed, and this is the best figure reached.
+     - With the model in the linearity bench: 282.6 CPU minutes in the clean-clone CI of commit a9b3360 (R18). Before the model: 244.2 CPU minutes in the clean-clone CI of commit 252f8d1 (38 minutes of wall time on 8 cores), and 267.9 in that of commit 4cb3706 with the same circuits: under 300, above the 200-minute aim. Linearity 170.0 minutes (63 runs of 140 to 185 s; 163 to 170 s a run pinned to two cores), ramps 36.6 minutes; the README's CPU table has every bench. On 2 cores that is 122 to 134 minutes of wall time, over the 120-minute limit: the aim is missed, and this is the best figure reached.
    * - R20
      - Each ramp took about 35 minutes against its 45-minute time-out, and two extra processes
        on the host stopped all three with no output.
@@ -137,7 +137,7 @@ the test or run that covers it. Results are from the schematic unless a row says
      - Full scale is stated against the reference (cell currents times 10 uA over the measured
        pin current). Three attempts at the bias mirror, with larger or held devices, are recorded in the design notes; none kept, since each met the band only by waking in 160 to 440 ns.
      - Own row ``full_scale_mismatch`` on ``linearity``, 20 draws at three corners.
-     - Missed, in signoff/pending. Linearity, extracted array, clean-clone CI of commit 252f8d1: 281.75 to 343.73, 266.07 to 337.85 and 294.50 to 349.66 uA at typ, slow_cold and fast_hot, 32 of 60 draws outside. Without mismatch full_scale reads 319.59, 310.04 and 327.76 uA (met, 4.0 uA to spare at slow_cold).
+     - Missed, in signoff/pending. Linearity, extracted array, clean-clone CI of commit e3e31da (the same in that of 252f8d1): 281.75 to 343.73, 266.07 to 337.85 and 294.50 to 349.66 uA at typ, slow_cold and fast_hot, 32 of 60 draws outside. Without mismatch full_scale reads 319.59, 310.04 and 327.76 uA (met, 4.0 uA to spare at slow_cold).
    * - R12
      - Wake-up depends on the reference's output capacitance: an 8/8 um reference gave 35 %
        overshoot, and one near 0 pF loses the charge that the nominal 0.2 pF dumps at release.
@@ -161,24 +161,52 @@ the test or run that covers it. Results are from the schematic unless a row says
      - A long-channel baseline at the same unit sigma, with the same bias block and the boost
        scaled to its charge, run at typical beside the TST.
      - ``make baseline``; README table.
-     - Typ, schematics: the TST wakes in 48.59 ns against 42.02 ns, with 1190 against 1267 um2 of gate and 8.34 against 9.07 pF on vbias, 2.97 against 2.75 pC from 0 V, and 12.0 against 6.8 MOhm a unit. The TST does not wake faster; the design notes give the cause in figures, and the README has the table.
+     - Typ, schematics, ``make baseline`` with the wake-up deck at reltol 1e-3: the TST wakes in 50.26 ns against 43.64 ns (48.59 against 42.02 ns at reltol 1e-4), with 1190 against 1267 um2 of gate and 8.34 against 9.07 pF on vbias, 2.97 against 2.75 pC from 0 V, and 12.0 against 6.8 MOhm a unit. The TST does not wake faster; the design notes give the cause in figures, and the README has the table.
    * - R15
      - Power-down current was read 200 ns after entry, before leakage settled, and vddd was not
        reported.
      - minor
      - Read at 20 us with the change over the last microsecond and the vddd current printed.
      - ``powerdown`` at fast_hot.
-     - 0.446 uA at fast_hot at 20 us, a change of 0.000 uA over the last microsecond, 0.134 uA from vddd (clean-clone CI of commit 252f8d1); the flipped case reads the same. Met, and the 0.5 uA stretch too.
+     - 0.446 uA at fast_hot at 20 us, a change of 0.000 uA over the last microsecond, 0.134 uA from vddd (clean-clone CI of commit e3e31da); the flipped case reads the same. Met, and the 0.5 uA stretch too.
    * - R16
      - Unit sigma was gated at typ only, while slow_cold read 2.01 % against 2.2 %.
      - minor
      - Row ``unit_sigma`` at the three corners.
      - ``unit_mc`` in CI.
-     - 1.56 to 1.62 %, 1.86 to 1.93 % and 1.35 to 1.40 % at typ, slow_cold and fast_hot, two seeds each (clean-clone CI of commit 252f8d1); met.
+     - 1.56 to 1.62 %, 1.86 to 1.93 % and 1.35 to 1.40 % at typ, slow_cold and fast_hot, two seeds each (clean-clone CI of commit e3e31da); met.
    * - R17
      - A raised low level of the switch gates would sit near 70 % of vdda at slow_cold, fail
        every gate-level check, and part from the levels of the sweep's inverters.
      - minor
      - None needed: the drivers keep the high crossing with full-rail levels, as built.
      - The gate-level checks of every transient bench and of ``linearity``.
-     - No change. The gate-level checks of the linearity, step, wakeup and ramp benches passed in CI at the three corners: no switch gate lay between 10 % and 90 % of vdda at any checked instant (clean-clone CI of commit 252f8d1).
+     - No change. The gate-level checks of the linearity, step, wakeup and ramp benches passed in CI at the three corners: no switch gate lay between 10 % and 90 % of vdda at any checked instant, nor at the model's cell patterns and driver step (clean-clone CI of commit e3e31da).
+   * - R18
+     - A linearity run that also holds a driver step and ``.noise`` for every draw can cost more
+       than the sweep; 63 such runs exceed the CI budget.
+     - serious
+     - The block runs are sized to what the model needs: eight cell patterns in the sweep's
+       session, one ``.noise`` sweep of 51 points, and a driver step of four codes that gives
+       the settling lag and the binary glitch from the major transition. trtol 50 in the sweep,
+       and reltol 1e-3 in the wake-up and supply decks (design notes).
+     - CPU table in the README; linearity run logs.
+     - 282.6 CPU minutes in the clean-clone CI of commit a9b3360, and 304.8 in that of commit 5cc1403 with a six-code driver step: under the 300-minute cap, far above the 200-minute aim, which is missed. A linearity run costs 173 to 209 s, of which the sweep 135 to 167 s, ``.noise`` 7 to 15 s and the driver step 26 to 33 s (README, CPU table).
+   * - R19
+     - One ngspice circuit cannot hold the latch drivers and the DC-type runs, and a second
+       circuit loaded in the same session draws its mismatch again.
+     - minor
+     - The cell patterns share the sweep's session and draw; the ``.noise`` run and the driver
+       step are separate sessions of the same command at the same corner.
+     - The linearity bench's structure; ``model_agreement``; ``test_model_decks_compose``.
+     - Model INL against the transistor INL of the same draw within 0.025 to 0.037 LSB over the 60 draws and 3 nominal runs (row limit 0.25 LSB), and model DNL within 0.011 LSB, so the patterns of the sweep's session carry the sweep's draw (clean-clone CI of commit a9b3360).
+   * - R21
+     - The full-scale step shows a glitch against the step's direction at each transition, and
+       clock feedthrough with the code held; the glitch depends on which cells switch.
+     - serious for the model
+     - The model's error area of a code change carries a glitch term in the weight of the
+       binary cells that switch, beside the settling of the step. The step bench prints the
+       full-scale glitch (area and peak against the step) and the clock feedthrough, and the
+       datasheet states them with the glitch of the major transition.
+     - The model's driver step; the step bench at three corners; ``test_step_glitches_and_feedthrough``.
+     - Step bench, extracted array: full-scale glitch 17.9 to 19.9 pV s against the step with a peak of 23 to 41 LSB, and clock feedthrough of 0.15 to 0.16 LSB, at the three corners. The model's driver step: glitch of the major transition 4.89, 3.69 and 3.84 pV s at typ, slow_cold and fast_hot pV s. The glitch terms moved the model's SFDR of a draw by 0.95 dB at most against its static transfer alone; worst SFDR 55.22 dBc at slow_cold draw 20 (clean-clone CI of commit a9b3360).

@@ -840,7 +840,7 @@ def document(inputs, names, layout_link, sources):
         "(1.25 uA per LSB), set by a 10 uA reference current into iref. Power-down (pd) turns the bias and the "
         "sources off between bursts of the radio, and the wake-up after its release is a row of the specification.",
         "",
-        f"Every figure comes from the signoff run in `{shown(inputs.run)}`, except the comparison with the "
+        f"Every figure comes from the signoff run in `{shown(inputs.run)}`{inputs.source}, except the comparison with the "
         "long-channel baseline, which comes from `make baseline`. The View column names the netlist. In the extracted "
         "array view the source array is extracted from its layout with its wiring capacitance, and the bias block, "
         "drivers and switches are schematics with an estimated 100 fF of wiring on each output. The model view is "
@@ -1008,12 +1008,14 @@ def main(argv=None):
                         help="folder of the unit Monte Carlo runs of make baseline")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "thinstep.toml")
     parser.add_argument("--layout", type=Path, default=ROOT / "doc" / "layout_array.png", help="picture of the drawn array")
+    parser.add_argument("--source", default="", help="where the run was made, such as a CI run and its commit")
     arguments = parser.parse_args(argv)
     _printed.clear()
     _views.clear()
     try:
         config = read_config(arguments.config)
         inputs = gather(arguments.run, config, arguments.baseline, arguments.baseline_mc, arguments.layout)
+        inputs.source = f" ({arguments.source})" if arguments.source else ""
         written = render(inputs, arguments.output)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -23,7 +23,7 @@ bank is built from the same unit, so full scale tracks the array over the corner
 The source array is drawn and extracted (capacitance only), and every bench of the whole DAC
 simulates that extracted array; the bias block, drivers and switches are schematics, with an
 estimated 100 fF of wiring on each output. Unless a section says otherwise, the figures come from
-the `signoff run` steps of a clean-clone `.ci/run` on commit {CI_COMMIT}, whose circuits, benches and
+the `signoff run` steps of a clean-clone `.ci/run` on commit e3e31da, whose circuits, benches and
 scripts are those of this commit. The View column says whether a figure comes from the extracted
 array, a schematic or the model. Mismatch figures are the worst of the draws named.
 
@@ -60,10 +60,10 @@ Figures of the same runs that no row judges:
 | Glitch of the full-scale step, area against the step (larger of up and down) | 18.7 pV s | 19.9 pV s | 17.9 pV s | step | extracted array |
 | Glitch peak of the full-scale step, against the step | 31.7 LSB | 23.2 LSB | 40.5 LSB | step | extracted array |
 | Clock feedthrough with the code held, peak | 0.157 LSB | 0.158 LSB | 0.151 LSB | step | extracted array |
-| Glitch impulse of the major transition (mean of 127 to 128 and back) | {GM_T} pV s | {GM_S} pV s | {GM_F} pV s | linearity, driver step | model |
-| Settling lag of a one-LSB change (driver delay and output time constant) | {LAG_T} ns | {LAG_S} ns | {LAG_F} ns | linearity, driver step | model |
+| Glitch impulse of the major transition (mean of 127 to 128 and back) | 4.89 pV s | 3.69 pV s | 3.84 pV s | linearity, driver step | model |
+| Settling lag of a one-LSB change (driver delay and output time constant) | 2.41 ns | 3.58 ns | 1.77 ns | linearity, driver step | model |
 | Output noise density at 1 MHz, mid-scale (estimate from .noise) | 7.86 nV/rtHz | 7.68 nV/rtHz | 7.81 nV/rtHz | linearity | extracted array |
-| Model DNL against transistor DNL, worst of 63 runs | 0.011 LSB |  |  | linearity | model against extracted array |
+| Model DNL against transistor DNL, worst of 21 runs a corner | 0.011 LSB | 0.010 LSB | 0.011 LSB | linearity | model against extracted array |
 
 The ramp runs without mismatch, so its step error shows that every code converts in time, not
 how well the units match. Full scale with mismatch stays in signoff/pending: the 60 draws run
@@ -80,9 +80,11 @@ moved the SFDR of a draw by about 1 dB against its static transfer alone.
 ### Crossings
 
 `make crossings` runs the shortest bench of each block once, without mismatch, at the
-specification's crossings (benches/crossings.toml). Extracted array, run on these circuits; the
-linearity figures were run again after the supply fix of doc/design_notes.md ("Linearity bench
-at 1.2 V at every corner"). Every row is met.
+specification's crossings (benches/crossings.toml). Extracted array, run on these circuits with
+the benches of commit 252f8d1; the linearity figures were run again after the supply fix of
+doc/design_notes.md ("Linearity bench at 1.2 V at every corner"). Every row is met. The crossings
+were not run again after the wake-up deck moved to reltol 1e-3 (0.7 ns later at typ) and the
+linearity bench took in the model, so no model figure is given for them.
 
 | Crossing | Wake-up | Step settling | Full scale | Lowest tail MSB / LSB | Unit sigma, 2 seeds | vbias to 0.2 % |
 |---|---|---|---|---|---|---|
@@ -114,14 +116,15 @@ power-down, 0.2 pF). The cases that bite are own rows in CI at the corner named.
 
 ### TST against the long-channel baseline
 
-`make baseline`, both arrays as schematics without wiring loads, typ, run on these circuits. The
+`make baseline`, both arrays as schematics without wiring loads, typ, run on these circuits and
+benches (the wake-up deck at reltol 1e-3; at 1e-4 the two woke in 48.59 and 42.02 ns). The
 baseline unit is one 0.55/6.0 um sg13_lv_nmos, the TST's equivalent W/L, sized to the same unit
 sigma at slow_cold; both share one bias block, with the boost scaled to each array's charge.
 
 | Figure | TST | Long channel |
 |---|---|---|
-| Wake-up to 0.5 LSB | 48.59 ns | 42.02 ns |
-| vbias settling | 53.76 ns | 47.13 ns |
+| Wake-up to 0.5 LSB | 50.26 ns | 43.64 ns |
+| vbias settling | 54.89 ns | 48.85 ns |
 | Gate area a unit | 3.10 um2 | 3.30 um2 |
 | Gate area on vbias (array and bank) | 1190 um2 | 1267 um2 |
 | vbias capacitance at the operating point | 8.34 pF | 9.07 pF |
@@ -155,14 +158,16 @@ to three block runs of that run:
 
 | Block run | Session | What the model takes from it | CPU a run |
 |---|---|---|---|
-| Eight cell patterns after the code sweep: codes 255 and 0 with the load supply raised by 0, 0.16 and 0.32 V, and codes 127 and 128 | the sweep's own session, so the same draw | each cell's current as a quadratic in its output node's voltage (a 0 V source in every tail), and each load's resistance as a line in its current | {PATTERN_CPU} |
-| `.noise` at code 128, without KLU | its own session | output noise density, integrated to 25 MHz and added to the samples as white noise with a fixed seed; an estimate, because ngspice's devices are silent in transient and it has no periodic noise analysis | {NOISE_CPU} |
-| Driver step: codes 127, 127, 128 and 127 through kit buffers, the real drivers and 1 pF loads | its own session | the error area of a code change: a settling lag times the code step, and a glitch that grows with the weight of the binary cells that switch, whichever way | {STEP_CPU} |
+| Eight cell patterns after the code sweep: codes 255 and 0 with the load supply raised by 0, 0.16 and 0.32 V, and codes 127 and 128 | the sweep's own session, so the same draw | each cell's current as a quadratic in its output node's voltage (a 0 V source in every tail), and each load's resistance as a line in its current | part of the sweep's 135 to 167 s (8 of its 264 holds) |
+| `.noise` at code 128, without KLU | its own session | output noise density, integrated to 25 MHz and added to the samples as white noise with a fixed seed; an estimate, because ngspice's devices are silent in transient and it has no periodic noise analysis | 7 to 15 s |
+| Driver step: codes 127, 127, 128 and 127 through kit buffers, the real drivers and 1 pF loads | its own session | the error area of a code change: a settling lag times the code step, and a glitch that grows with the weight of the binary cells that switch, whichever way | 26 to 33 s |
 
 The model solves each output node against its load for every code, so the code-dependent output
 resistance against the 1 kOhm loads comes in with the unit and cell errors. Its INL is compared
 at every code with the transistor INL of the same sweep, which is never used to fit it
-(model_inl_error_lsb). For the spectrum, each sample is the mean output over its 20 ns period: the
+(model_inl_error_lsb). In the draw plotted in the datasheet that error is a smooth bow of about
+0.03 LSB, largest near mid-scale, so it is common to the cells rather than a cell's own, and over
+the 63 runs its worst lies between 0.025 and 0.037 LSB; its cause was not found. For the spectrum, each sample is the mean output over its 20 ns period: the
 static level of the code, plus the fitted error area of the change into it over the period, plus
 noise. The tone is -1 dBFS at 401/4096 of 50 MHz (4.8950 MHz), coherent over 4096 samples, with no
 window; model_sfdr_dbc is the tone against the largest other bin. The samples are not divided by
@@ -258,44 +263,61 @@ The project needs the `signoff` command on the machine. It runs every bench at t
 each figure to the specification's rows in signoff/thinstep.limits.toml and
 signoff/thinstep_array.limits.toml, copies of the locked limits. Only a run whose last line
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
-signoff/pending, which holds the rows not met yet and the parts not built yet.
+signoff/pending, which holds the rows not met yet. The logic bench and the flow are command
+benches that no corner reaches (`no_corners`), whose rows are printed at typ. Three planted
+faults are patches that signoff applies to a copy: the iref switch gate tied to vdda
+(powerdown_current), a decoder slip (logic_bench), and the outp switch of cell 7 on the tail of
+cell 8 (sfdr_nominal, the model's SFDR without mismatch); a fourth, in
+signoff/thinstep_array.toml, leaves a dummy's middle node open for LVS to find.
+
+Only full_scale_mismatch stays in signoff/pending. The configuration thinstep therefore ends
+SIGNOFF OPEN and thinstep_array SIGNOFF PASS. The sfdr_stretch row is printed and missed at one
+draw; it gates nothing.
 
 ## CPU time
 
 Each bench run is one ngspice process on one thread. The times below come from the run logs of
-the clean-clone CI named above, on this 8-core machine with eight runs at once, so they are close
-to CPU seconds (`python3 -m thinstep.cputime`).
+the clean-clone CI of commit a9b3360, on this 8-core machine with eight runs at once, so they are
+close to CPU seconds (`python3 -m thinstep.cputime`). Its circuits and benches are those of this
+commit; the later commits changed how the model computes its settling lag and the documents only.
+The final clean-clone CI (commit e3e31da) ran beside a second copy of itself for its first
+22 minutes, which stretched its run times, so its total is not used here.
 
 | Bench | Seconds a run | Runs in CI | Minutes in all |
 |---|---|---|---|
-| linearity | 140 to 185 | 63 (60 draws and 3 nominal) | 170.0 |
-| ramp | 679 to 759 | 3 | 36.6 |
-| wakeup | 214 to 232 | 3 | 11.2 |
-| wakeup_short, wakeup_no_cpin, wakeup_large_cpin | 196 to 231 | 1 each | 10.7 |
-| step | 79 to 88 | 3 | 4.2 |
-| array_cells (thinstep_array) | 4 to 7 | 60 | 4.4 |
-| supply | 170 | 1 | 2.8 |
-| powerdown, powerdown_flipped | 48 to 50 | 3 | 2.4 |
-| planted faults (both configurations) | 5 to 51 | 2 | 0.9 |
-| unit_mc | 7 to 8 | 6 | 0.7 |
-| cell netlists, extraction | 1 to 5 | 5 | 0.2 |
-| total printed by `.ci/run` (cpu_minutes) |  |  | 244.2 |
+| linearity: sweep and cell patterns, `.noise`, driver step and model | 173 to 209 (sweep 135 to 167, `.noise` 7 to 15, driver step 26 to 33) | 66 (60 draws, 3 without mismatch, 3 in the planted model fault) | 207.7 |
+| ramp | 683 to 783 | 3 | 37.2 |
+| wakeup | 156 to 163 | 3 | 8.0 |
+| wakeup_short, wakeup_no_cpin, wakeup_large_cpin | 116 to 136 | 1 each | 6.4 |
+| step | 98 to 108 | 3 | 5.2 |
+| array_cells (thinstep_array) | 4 to 8 | 60 | 4.4 |
+| supply | 118 | 1 | 2.0 |
+| powerdown, powerdown_flipped | 50 to 54 | 3 | 2.5 |
+| flow (OpenROAD, one thread) | 48 | 1 | 0.8 |
+| logic (Icarus) | under 1 | 2 | 0.0 |
+| other planted faults (both configurations) | 1 to 374 | 4 | 7.2 |
+| unit_mc | 7 to 9 | 6 | 0.8 |
+| cell netlists, extraction | 1 to 5 | 6 | 0.3 |
+| total printed by `.ci/run` (cpu_minutes) |  |  | 282.6 |
 
-The whole of `.ci/run` took 38 minutes of wall time and 244.2 CPU minutes of sign-off runs:
-under the 300-minute cap, above the 200-minute aim. The linearity bench holds 70 % of it; its
-cost is about 15,000 Newton iterations a draw at the code changes, and the settings tried to cut
-it are in doc/design_notes.md ("CI far over its CPU budget"). An earlier clean-clone run of the
-same circuits (commit 4cb3706) read 267.9 CPU minutes, so the host's load moves the total by about
-10 %. Pinned to two cores with two runs at once (`taskset -c 0,1`,
-`signoff sim ... linearity --samples 2 --corner typ -j 2`), three linearity runs took 163 to
-170 s each, so a 2-core machine spends about the same per run as this one with eight runs at
-once, and its sign-off runs would need 122 to 134 minutes of wall time, over CI's 120-minute
-limit. Each ramp takes 11 to 14 minutes, over the 10 minutes a run aimed at (doc/design_notes.md,
-"Ramp over 10 minutes a run"); every time-out is at least twice the longest measured run.
-The make targets outside CI (wake-up cases, crossings, baseline, full-scale draws, bias) are not
-counted here, and their run times were not recorded.
+The whole of `.ci/run` took 41 minutes of wall time and 282.6 CPU minutes of sign-off runs:
+under the 300-minute cap and far above the 200-minute aim. The first clean-clone CI of the model
+(commit 5cc1403, a six-code driver step) read 304.8 CPU minutes, over the cap; the cuts that
+followed are in doc/design_notes.md ("Model runs over the CPU budget"). The linearity bench holds
+74 % of the total, its sweep alone 53 %; the sweep's cost is in the Newton iterations at the code
+changes (doc/design_notes.md, "CI far over its CPU budget"). Each ngspice session of the model
+spends about 4 s reading the netlist and 2 to 5 s on its operating point, through gmin stepping.
+The host's load moved the total of one commit by about 10 % between two earlier runs, so the
+margin to the cap is thin. Pinned to two cores, a linearity run took as long as with eight runs
+at once (163 to 170 s for the sweep alone, commit 252f8d1), so a 2-core machine would need about
+140 minutes of wall time, over CI's 120-minute limit. Each ramp takes 11 to 13 minutes, over the
+10 minutes a run aimed at (doc/design_notes.md, "Ramp over 10 minutes a run"); every time-out is
+at least twice the longest measured run. The make targets outside CI (wake-up cases, crossings,
+baseline, full-scale draws, bias) are not counted here.
 
 ## Documents
 
+- doc/datasheet.md, with its plots, is written by `make datasheet` (thinstep/datasheet.py) from the
+  final clean-clone CI run and `make baseline`.
 - doc/design_review.rst holds the review findings and the runs that cover them.
 - doc/design_notes.md records each design failure with its cause and fix.
