@@ -146,14 +146,14 @@ the test or run that covers it. Results are from the schematic unless a row says
        ends.
      - ``wakeup_no_cpin`` and ``wakeup_large_cpin`` (``make wakeup-cases``), own rows where they
        bite.
-     - Extracted array, ``make wakeup-cases``: 80.2, 72.9 and 82.8 ns with 0 pF and 73.4, 86.8 and 80.3 ns with 0.5 pF (typ, slow_cold, fast_hot); 1 pF reads 135.9 ns at slow_cold, so the stated range is 0 to 0.5 pF. Own rows wakeup_no_cpin (fast_hot) and wakeup_large_cpin (slow_cold) in CI: 82.8 ns and 86.8 ns, met (clean-clone CI of commit 252f8d1).
+     - Extracted array, ``make wakeup-cases`` with the wake-up deck at reltol 1e-3: 80.2, 73.0 and 82.9 ns with 0 pF and 73.4, 86.8 and 80.3 ns with 0.5 pF (typ, slow_cold, fast_hot); 1 pF read 135.9 ns at slow_cold at reltol 1e-4, so the stated range is 0 to 0.5 pF. Own rows wakeup_no_cpin (fast_hot) and wakeup_large_cpin (slow_cold) in CI: 82.9 ns and 86.8 ns, met (clean-clone CI of commit e3e31da).
    * - R13
      - Wake-up was run after a 300 ns power-down only. A short one leaves charge on vbias for the
        boost to overfill, and a long one starts from nodes settled by leakage.
      - serious
      - The datasheet states the shortest power-down; wake-up is run after 20 ns and after 10 us.
      - ``wakeup_short`` and ``wakeup_long`` (``make wakeup-cases``).
-     - Extracted array, ``make wakeup-cases``: 62.9, 60.3 and 65.3 ns after 20 ns and 54.7, 54.0 and 40.1 ns after 10 us (typ, slow_cold, fast_hot). Own row wakeup_short at fast_hot in CI: 65.3 ns, met (clean-clone CI of commit 252f8d1).
+     - Extracted array, ``make wakeup-cases`` with the wake-up deck at reltol 1e-3: 63.0, 60.3 and 65.9 ns after 20 ns and 55.4, 54.3 and 42.4 ns after 10 us (typ, slow_cold, fast_hot). Own row wakeup_short at fast_hot in CI: 65.9 ns, met (clean-clone CI of commit e3e31da).
    * - R14
      - The TST's benefit on vbias was not measured, and the unit carries 3.1 um2 of gate with MS
        in triode.

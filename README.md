@@ -99,20 +99,20 @@ by 8.0 % at ff, 85 C, 1.32 V with slow passives and settles within the wake-up l
 
 ### Wake-up cases
 
-`make wakeup-cases`, extracted array, without mismatch, run on these circuits before the CI run
-named above, whose own rows repeat the three figures in CI to 0.1 ns. The datasheet states
-the range that these cases hold: a reference current of 10 uA from a source with 0 to 0.5 pF on
-its output, and a power-down of 20 ns or longer. The nominal case is the wakeup row (300 ns
-power-down, 0.2 pF). The cases that bite are own rows in CI at the corner named.
+`make wakeup-cases`, extracted array, without mismatch, run on these circuits and benches after
+the CI run named above, whose rows repeat the figures of the three corners to 0.001 ns. The
+datasheet states the range that these cases hold: a reference current of 10 uA from a source with
+0 to 0.5 pF on its output, and a power-down of 20 ns or longer. The nominal case is the wakeup
+row (300 ns power-down, 0.2 pF). The cases that bite are own rows in CI at the corner named.
 
 | Case | typ | slow_cold | fast_hot | In CI |
 |---|---|---|---|---|
-| nominal, 300 ns power-down, 0.2 pF | 52.8 ns | 52.0 ns | 44.1 ns | wakeup, three corners |
-| 20 ns power-down | 62.9 ns | 60.3 ns | 65.3 ns | wakeup_short at fast_hot |
-| 10 us power-down | 54.7 ns | 54.0 ns | 40.1 ns | no |
-| 0 pF on the reference | 80.2 ns | 72.9 ns | 82.8 ns | wakeup_no_cpin at fast_hot |
+| nominal, 300 ns power-down, 0.2 pF | 53.5 ns | 52.3 ns | 45.7 ns | wakeup, three corners |
+| 20 ns power-down | 63.0 ns | 60.3 ns | 65.9 ns | wakeup_short at fast_hot |
+| 10 us power-down | 55.4 ns | 54.3 ns | 42.4 ns | no |
+| 0 pF on the reference | 80.2 ns | 73.0 ns | 82.9 ns | wakeup_no_cpin at fast_hot |
 | 0.5 pF on the reference | 73.4 ns | 86.8 ns | 80.3 ns | wakeup_large_cpin at slow_cold |
-| 1 pF on the reference | 95.2 ns | 135.9 ns | 100.2 ns | no; outside the stated range |
+| 1 pF on the reference, wake-up deck at reltol 1e-4 (commit 252f8d1) | 95.2 ns | 135.9 ns | 100.2 ns | no; outside the stated range |
 
 ### TST against the long-channel baseline
 
