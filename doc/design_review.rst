@@ -79,21 +79,21 @@ the test or run that covers it. Results are from the schematic unless a row says
      - serious
      - Every dummy's middle node is contacted to vss, and the schematic leaves dummies out.
      - signoff LVS of the drawn array.
-     - Not built yet: the array is not drawn (``array-layout`` in pending).
+     - The drawn array's LVS matches 1,275 devices and 21 ports, and the planted fault that leaves a dummy's middle node open is caught by LVS (thinstep_array, clean-clone CI of commit e3e31da).
    * - R8
      - A switch crossing at 60 % to 70 % of vdda turns both switches off at slow_cold and drops
        the tail below the 0.3 V that the TST needs.
      - minor
      - The drivers' cross-coupled output stage crosses high, so one switch is always on.
      - ``step`` at slow_cold (rows ``tail_msb`` and ``tail_lsb``, 0.3 V at least).
-     - Lowest tail 0.446 V (MSB cell) and 0.446 V (1-unit cell) at slow_cold, 0.635 V and 0.638 V at typ, 0.821 V and 0.831 V at fast_hot.
+     - Lowest tail, extracted array: 0.442 V (MSB cell) and 0.438 V (1-unit cell) at slow_cold, 0.629 V and 0.626 V at typ, 0.816 V and 0.814 V at fast_hot (clean-clone CI of commit e3e31da).
    * - R9
      - The 56 dBc SFDR budget was a median; the worst of 20 draws falls below it in about 29 %
        of seed sets.
      - minor
      - Budget 54 dBc for the worst draw; the stretch row is not assured.
      - The model's ``sfdr`` row at three corners over 20 seeds.
-     - Not built yet: the model (``model`` in pending).
+     - Model SFDR, worst of 20 draws: 57.26, 55.22 and 58.91 dBc at typ, slow_cold and fast_hot, so the 54 dBc budget holds; the 56 dBc stretch is missed at slow_cold draw 20 alone, as this finding expected (clean-clone CI of commit e3e31da).
    * - S1
      - No row checks the 320 uA full scale. A bias bank of smaller units than the array's
        tracks its threshold poorly, and 20 mV at gm/ID near 8 /V moves full scale to about
