@@ -160,3 +160,8 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Seen: the first measure of the glitch impulse, the area of the output's excursion against the step's direction, read 0.003 pV s at the 127-to-128 change at typ, while the error areas of that change and of 128-to-127 read -1.9 and +11.5 pV s.
 - Cause: at the major transition the binary cells' glitch goes the same way in both directions, so it adds to one direction's settling and takes from the other's rather than showing as a lobe against the step.
 - Fix: the glitch impulse of the major transition is the mean of the error areas of the two directions, in which the one-LSB settling cancels. The full-scale step keeps the lobe against its direction, as read in review.
+
+## Planted model fault gave no value
+- Seen: in the clean-clone CI of commit a9b3360 the switch-source slip did not fail sfdr_nominal; the linearity command stopped at every corner with "the driver step does not rise from 127 to 128", so the row gave no value and signoff counted the fault as not caught.
+- Cause: the slip leaves cell 7 without a path on outp below code 128, so the major transition falls instead of rising. The model took its LSB in volts from that step's own levels and refused a step that did not rise.
+- Fix: the model takes the LSB in volts from its static transfer, fitted to the sweep's cell patterns, and no longer requires the step to rise. With the slip the model's SFDR reads 40.62 dBc at typ (against 68.57 dBc without it), and the fault is caught at the three corners in the clean-clone CI of commit e3e31da.
