@@ -6,7 +6,7 @@ from pathlib import Path
 
 HERE = Path(__file__).parent
 sys.path.insert(0, str(HERE.parent))
-from thinstep.post import EDGE, HOLD, READ  # noqa: E402
+from thinstep.post import EDGE, HOLD, READ, gate_names  # noqa: E402
 from thinstep.model import NOISE_CODE, PATTERNS, STEP_CODES  # noqa: E402
 CELLS = 19
 SINGLES = 200
@@ -41,9 +41,9 @@ def bit(cell, code):
     return (code >> (cell - 15)) & 1
 
 
-def sweep_codes(patterns=False):
+def sweep_codes():
     """Codes held in turn: 0 to 255, then the model's patterns."""
-    return list(range(256)) + ([code for code, _ in PATTERNS] if patterns else [])
+    return list(range(256)) + [code for code, _ in PATTERNS]
 
 
 def staircase(cell, codes):
@@ -112,7 +112,7 @@ def static_head(title, up, options, load):
 FAST_OPTIONS = ["* OPTIONS", ".option reltol=1e-3 trtol=50",
                 "* reltol 1e-3 halves the run against 1e-4, and trtol 50 takes about 12 % more off it. Each moved the",
                 "* levels read by under 0.003 LSB.", ""]
-GATE_NAMES = [f"v(swp{k})" for k in range(CELLS)] + [f"v(swn{k})" for k in range(CELLS)]
+GATE_NAMES = gate_names()
 
 
 def linearity(restart=False):
@@ -126,7 +126,7 @@ def linearity(restart=False):
             lines.append(f"bdata{15 + j} data{15 + j} 0 v={{vdd}}*(floor((v(code)+0.5)/{2 ** j})-2*floor((v(code)+0.5)/{2 ** (j + 1)}))")
         analysis, cells = "dc vcode 0 255 1", []
     else:
-        codes = sweep_codes(patterns=True)
+        codes = sweep_codes()
         title = "Linearity: every code held in turn, switch gates from kit inverters, then the model's cell patterns"
         lines = static_head(title, "../", FAST_OPTIONS, pwl_source("vload", "vload", load_supply())) + static_dut("../", True)
         lines += ["* CODE TABLE",

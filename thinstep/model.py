@@ -7,7 +7,7 @@ import numpy as np
 from scipy import optimize
 
 from . import measure
-from .post import HOLD, READ
+from .post import HOLD, READ, gate_names
 
 CELLS = 19
 WEIGHTS = np.array([16] * 15 + [1, 2, 4, 8])
@@ -226,7 +226,7 @@ def _pattern_reads(folder, vdd):
         raise measure.MeasureError(f"the linearity run wrote no {absent[0]}")
     instants = (SWEEP + np.arange(len(PATTERNS)) + 1) * HOLD - READ
     read = {name: measure.sample(data["time"], data[name], instants) for name in data if name != "time"}
-    for name in [f"v(swp{k})" for k in range(CELLS)] + [f"v(swn{k})" for k in range(CELLS)]:
+    for name in gate_names():
         if name not in read:
             raise measure.MeasureError(f"{name} was not written")
         bad = measure.mid_rail(read[name], vdd)
@@ -251,7 +251,7 @@ def transistor_levels(folder):
 def _step_reads(folder, vdd):
     data = measure.read_wrdata(folder / "model_step_out.dat") | measure.read_wrdata(folder / "model_step_gates.dat")
     edges = FIRST_FALL + PERIOD * np.arange(len(STEP_CODES))
-    for name in [f"v(swp{k})" for k in range(CELLS)] + [f"v(swn{k})" for k in range(CELLS)]:
+    for name in gate_names():
         if name not in data:
             raise measure.MeasureError(f"{name} was not written in the step")
         bad = measure.mid_rail(measure.sample(data["time"], data[name], edges + PERIOD - BEFORE_UPDATE), vdd)
