@@ -277,34 +277,34 @@ draw; it gates nothing.
 ## CPU time
 
 Each bench run is one ngspice process on one thread. The times below come from the run logs of
-the clean-clone CI of commit a9b3360, on this 8-core machine with eight runs at once, so they are
-close to CPU seconds (`python3 -m thinstep.cputime`). Its circuits and benches are those of this
-commit; the later commits changed how the model computes its settling lag and the documents only.
-The final clean-clone CI (commit e3e31da) ran beside a second copy of itself for its first
-22 minutes, which stretched its run times, so its total is not used here.
+the clean-clone CI of commit a09dfda, on this 8-core machine with eight runs at once, so they are
+close to CPU seconds (`python3 -m thinstep.cputime`). The commits after it change documents only.
+The CI of commit a9b3360, with the same benches, read 282.6 CPU minutes. That of commit e3e31da
+ran beside a second copy of itself for its first 22 minutes, which stretched its run times to
+374.3 minutes, so it is not used.
 
 | Bench | Seconds a run | Runs in CI | Minutes in all |
 |---|---|---|---|
-| linearity: sweep and cell patterns, `.noise`, driver step and model | 173 to 209 (sweep 135 to 167, `.noise` 7 to 15, driver step 26 to 33) | 66 (60 draws, 3 without mismatch, 3 in the planted model fault) | 207.7 |
-| ramp | 683 to 783 | 3 | 37.2 |
-| wakeup | 156 to 163 | 3 | 8.0 |
-| wakeup_short, wakeup_no_cpin, wakeup_large_cpin | 116 to 136 | 1 each | 6.4 |
-| step | 98 to 108 | 3 | 5.2 |
-| array_cells (thinstep_array) | 4 to 8 | 60 | 4.4 |
-| supply | 118 | 1 | 2.0 |
-| powerdown, powerdown_flipped | 50 to 54 | 3 | 2.5 |
-| flow (OpenROAD, one thread) | 48 | 1 | 0.8 |
+| linearity: sweep and cell patterns, `.noise`, driver step and model | 164 to 211 (sweep 132 to 171, `.noise` 7 to 14, driver step 24 to 33) | 66 (60 draws, 3 without mismatch, 3 in the planted model fault) | 204.9 |
+| ramp | 656 to 757 | 3 | 36.1 |
+| wakeup | 140 to 144 | 3 | 7.1 |
+| wakeup_short, wakeup_no_cpin, wakeup_large_cpin | 113 to 141 | 1 each | 6.3 |
+| step | 85 to 88 | 3 | 4.4 |
+| array_cells (thinstep_array) | 4 to 7 | 60 | 4.4 |
+| supply | 102 | 1 | 1.7 |
+| powerdown, powerdown_flipped | 47 to 50 | 3 | 2.5 |
+| flow (OpenROAD, one thread) | 44 | 1 | 0.7 |
 | logic (Icarus) | under 1 | 2 | 0.0 |
-| other planted faults (both configurations) | 1 to 374 | 4 | 7.2 |
-| unit_mc | 7 to 9 | 6 | 0.8 |
+| other planted faults (both configurations) | 1 to 347 | 4 | 6.8 |
+| unit_mc | 7 to 8 | 6 | 0.7 |
 | cell netlists, extraction | 1 to 5 | 6 | 0.3 |
-| total printed by `.ci/run` (cpu_minutes) |  |  | 282.6 |
+| total printed by `.ci/run` (cpu_minutes) |  |  | 275.9 |
 
-The whole of `.ci/run` took 41 minutes of wall time and 282.6 CPU minutes of sign-off runs:
+The whole of `.ci/run` took 39 minutes of wall time and 275.9 CPU minutes of sign-off runs:
 under the 300-minute cap and far above the 200-minute aim. The first clean-clone CI of the model
 (commit 5cc1403, a six-code driver step) read 304.8 CPU minutes, over the cap; the cuts that
 followed are in doc/design_notes.md ("Model runs over the CPU budget"). The linearity bench holds
-74 % of the total, its sweep alone 53 %; the sweep's cost is in the Newton iterations at the code
+74 % of the total, its sweep alone 57 %; the sweep's cost is in the Newton iterations at the code
 changes (doc/design_notes.md, "CI far over its CPU budget"). Each ngspice session of the model
 spends about 4 s reading the netlist and 2 to 5 s on its operating point, through gmin stepping.
 The host's load moved the total of one commit by about 10 % between two earlier runs, so the
