@@ -2,7 +2,6 @@
 """Draws the TST source array from the placement table and writes build/gds/thinstep_array.gds."""
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -14,7 +13,8 @@ if __name__ == "__main__":
 
 import klayout.db as db  # noqa: E402
 
-from layout import margins  # noqa: E402
+from layout import primitives  # noqa: E402
+from layout.primitives import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, PSD, VIA1, VIA2, VIA, box  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "design"))
 import array_netlist  # noqa: E402
@@ -22,20 +22,7 @@ import array_netlist  # noqa: E402
 PLACEMENT = ROOT / "design" / "placement.txt"
 TARGET = ROOT / "build" / "gds" / "thinstep_array.gds"
 TOP = "thinstep_array"
-DBU = 0.001
 TAILS = 19
-
-# LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-PIN, TEXT = 2, 25
 
 # UNIT
 # Unit coordinates: x from the source end, y from the bottom of the active area, with the drain and
@@ -51,7 +38,7 @@ SPINE = (-0.34, -0.18)                   # gate poly that joins the five fingers
 GATE_PAD = (-0.48, -0.18)                # spine widened round the gate contact
 GATE_FINGER = 2                          # gate contact below MS2
 DUMMY_TIES = ("s", "m4", "m3", "m2", "m1", "d")
-CONTACT, VIA = 0.16, 0.19
+CONTACT = 0.16
 DIFFUSION_PAD = (0.05, 0.45)             # Metal1 over the single contacts, 0.104 um2 (M1.d)
 DRAIN_M2 = (0.3, 1.38)
 JOG = (1.0, 1.38)                        # drain Metal2 to the tail track, beside the gates rather than over them
@@ -76,41 +63,13 @@ PAIR_H = UPPER + RAIL_SIDE
 TRACK_W = 0.2
 SLOTS = [1.0 + 0.8 * index for index in range(9)]
 BUS_PITCH, BUS_W = 1.0, 0.3
-STUB_W, STUB_PITCH = 0.3, 0.8
+STUB_W = 0.3
+STUB_X = -0.25                           # first tail exit, left of column 0's tracks; one a site after it
 
 # EDGES
 STRAP = 1.0                              # vss Metal1 and tie down both sides
 STRAP_GAP = 0.2
 VBIAS_STRAP = 1.0                        # Metal3 beyond the right vss strap
-
-
-def box(x1, y1, x2, y2):
-    return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = DBU
-        self.top = self.layout.create_cell(TOP)
-
-    def shapes(self, layer):
-        return self.top.shapes(self.layout.layer(*layer))
-
-    def add(self, layer, *boxes):
-        for shape in boxes:
-            self.shapes(layer).insert(shape)
-
-    def cut(self, layer, x, y, size):
-        self.add(layer, box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
-
-    def label(self, layer, name, shape):
-        self.add((layer[0], PIN), shape)
-        centre = shape.center()
-        self.shapes((layer[0], TEXT)).insert(db.DText(name, centre.x, centre.y))
-
-    def region(self, layer):
-        return db.Region(self.top.begin_shapes_rec(self.layout.layer(*layer)))
 
 
 def fingers():
@@ -174,12 +133,17 @@ def draw_unit(drawing, x0, y0, flip, dummy):
         drawing.add(METAL1, at(x - half, DIFFUSION_PAD[0], x + half, rail))
 
 
+def exit_x(tail):
+    """x of a tail's exit at the array's bottom edge."""
+    return STUB_X + tail * SITE_W
+
+
 def tail_of(name):
     return array_netlist.tail(name)
 
 
 def draw(rows):
-    drawing = Drawing()
+    drawing = primitives.Drawing(TOP)
     count = len(rows)
     if count % 2:
         raise ValueError("the placement table needs an even number of rows")
@@ -223,13 +187,13 @@ def draw(rows):
             reach[tail].append(x)
 
     # TAIL BUS AND PINS
-    # Bus lines run under the array; each tail leaves the bottom edge on a Metal3 stub in a dummy column.
+    # Bus lines run under the array. Tail k leaves the bottom edge on a Metal3 stub between columns k - 1
+    # and k, clear of the tracks, so the switch pairs below sit on the site pitch in tail order.
+    if count + 1 < TAILS:
+        raise ValueError(f"{count} columns leave too few exits for {TAILS} tails")
     bottom = bus_y[-1] - 0.5
     for tail in range(TAILS):
-        if tail < 10:
-            stub = 1.0 + STUB_PITCH * tail
-        else:
-            stub = (count - 1) * SITE_W + 1.0 + STUB_PITCH * (tail - 10)
+        stub = exit_x(tail)
         xs = reach[tail] + [stub]
         drawing.add(METAL2, box(min(xs) - 0.2, bus_y[tail] - BUS_W / 2, max(xs) + 0.2, bus_y[tail] + BUS_W / 2))
         drawing.cut(VIA2, stub, bus_y[tail], VIA)
@@ -271,34 +235,6 @@ def draw(rows):
     return drawing
 
 
-def measure(drawing):
-    """Tie distance and wide-line spaces of the drawing: (what, value in um or None where not drawn, margin)."""
-    activ, psd = drawing.region(ACTIV), drawing.region(PSD)
-    distance = margins.tie_distance(activ - psd, activ & psd)
-    found = [("LU.b largest distance from N+ to a tie", distance, margins.TIE_DISTANCE - distance)]
-    metals = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3}
-    for name, wide, run, space in margins.WIDE_SPACE:
-        what = f"{name} smallest space beside lines over {wide:g} um, run over {run:g} um"
-        if name not in metals:
-            found.append((what, None, None))
-            continue
-        value = margins.wide_space(drawing.region(metals[name]), wide, run, reach=max(5.0, 2 * space))
-        found.append((what, value, value - space))
-    return found
-
-
-def picture(path):
-    """A small PNG of the written layout in the kit's colours."""
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(str(TARGET))
-    view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 900, 420)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--png", type=Path, help="also write a picture of the layout here")
@@ -306,21 +242,13 @@ def main(argv=None):
     start = time.process_time()
     drawing = draw(array_netlist.read(PLACEMENT))
     TARGET.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(TARGET))
+    drawing.write(TARGET)
     bounds = drawing.top.dbbox()
     print(f"wrote {TARGET.relative_to(ROOT)}: {bounds.width():.2f} x {bounds.height():.2f} um")
 
-    failed = False
-    for what, value, margin in measure(drawing):
-        if value is None:
-            print(f"{what}: not drawn")
-        elif value == float("inf"):
-            print(f"{what}: no such line with metal in reach")
-        else:
-            print(f"{what}: {value:.3f} um, margin {margin:.3f} um")
-            failed |= margin < 0
+    failed = primitives.report(primitives.measure(drawing))
     if arguments.png:
-        picture(arguments.png)
+        primitives.picture(TARGET, arguments.png, 900, 420)
     print(f"cpu_s = {time.process_time() - start:.1f}")
     return 1 if failed else 0
 
