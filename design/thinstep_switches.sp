@@ -5,9 +5,13 @@
 + outp outn
 
 * LOADS
-* 2 um wide for edge-defined matching of the two loads, and 7.47 um gives 1.00 kOhm at typical
-xrp vdda outp vss rppd w=2u l=7.47u b=0
-xrn vdda outn vss rppd w=2u l=7.47u b=0
+* 2 um wide for edge-defined matching of the two loads. Each load is drawn as two series segments,
+* interleaved with the other load's between two dummies so that both share one centroid. Two segments
+* of 3.6 um give the 1.00 kOhm at typical of one 7.47 um device, since each adds a pair of heads.
+xrp1 vdda outpmid vss rppd w=2u l=3.6u b=0
+xrp2 outpmid outp vss rppd w=2u l=3.6u b=0
+xrn1 vdda outnmid vss rppd w=2u l=3.6u b=0
+xrn2 outnmid outn vss rppd w=2u l=3.6u b=0
 
 * UNARY PAIRS
 * One 0.5 um finger for each unit, so every tail sits near 0.44 V at slow_cold

@@ -77,12 +77,13 @@ def test_shorted_dummies_are_dropped_and_others_kept():
         "X1 vdda sw vdda vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.5u l=0.13u\n"
         "X2 vdda sw vdda vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.5u l=0.13u\n"
         "X3 a b vss rppd w=0.5u l=10u\n"
+        "X4 vss vss vss rppd w=2u l=3.6u\n"
     )
     text, counts = extracted.reduce(HEAD + body + TAIL)
     names = [words[0] for words in devices(text)]
     assert names == ["X1", "X3"]
     assert parameters(devices(text)[0])["m"] == "2"
-    assert counts == {"devices": 3, "dropped": 1, "merged": 1}
+    assert counts == {"devices": 3, "dropped": 2, "merged": 1}
 
 
 def test_garbled_netlists_fail():

@@ -37,8 +37,18 @@ def device(line):
     return words[0], words[1:5], words[5], parameters
 
 
+def shorted(line):
+    """True for a subcircuit element other than a MOS whose terminals all share one net, such as a dummy resistor."""
+    words = line.split()
+    if not words or not words[0].upper().startswith("X"):
+        return False
+    positional = [word for word in words[1:] if "=" not in word]
+    nodes = positional[:-1]
+    return len(nodes) >= 2 and len(set(nodes)) == 1
+
+
 def reduce(text):
-    """The netlist with every MOS whose four terminals share one net dropped, and parallel MOS of one size merged.
+    """The netlist with every element whose terminals share one net dropped, and parallel MOS of one size merged.
 
     A finger joins the first finger of its group when it has the same model, size, gate, bulk and pair of
     diffusion nets; a reversed finger swaps its drain and source areas. The merged device keeps the mean
@@ -54,7 +64,10 @@ def reduce(text):
             raise MeasureError(f"continuation lines are not read: {line}")
         found = device(line)
         if found is None:
-            kept.append((index, line))
+            if shorted(line):
+                counts["dropped"] += 1
+            else:
+                kept.append((index, line))
             continue
         counts["devices"] += 1
         name, (drain, gate, source, bulk), model, parameters = found
