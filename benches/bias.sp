@@ -8,8 +8,8 @@ Bias mirror: operation, power-down and wake-up into the real array
 * PARAMETERS
 .param vdd=1.2 vddd=1.2
 .param edge=100p
-* vtail holds every array tail; --at vtail=0.45,0.82 shows the array current's drain dependence.
-.param vtail=0.45
+* vtail holds every array tail at the switch sources' level, 0.45 V at 1.08 V and 0.8 V at 1.32 V.
+.param vtail={0.45 + (vdd - 1.08) * 0.35 / 0.24}
 
 * SUPPLIES
 * vblock feeds the bias block alone, so its current excludes the reference and the array.
@@ -32,7 +32,6 @@ xarray 0 vbias
 + tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail
 + thinstep_array
 vtail tail 0 {vtail}
-xcvbias vbias 0 cparasitic c=300f
 
 * CONTROL
 .control
@@ -48,6 +47,9 @@ meas tran release when pdlevel=0.5 fall=1
 
 * FINAL VALUES
 let iarray = -i(vtail)
+set wr_singlescale
+set wr_vecnames
+wrdata bias_settle.dat v(pd) iarray
 meas tran ifinal avg iarray from=490n to=500n
 meas tran ipin avg i(vpin) from=490n to=500n
 meas tran input_final avg v(xbias.input) from=490n to=500n
@@ -80,7 +82,7 @@ let unit_error_pct = 100*(ifinal/255/1.25e-6 - 1)
 let bias_ua = 1e6*iblock
 let pin_ua = 1e6*ipin
 let pd_ua = -1e6*isupply
-let vbias_settle_ns = 1e9*(settled - release)
+let current_settle_ns = 1e9*(settled - release)
 let mirror_ns = 1e9*(mirror_settled - release)
 echo "pin_v = $&pin"
 echo "array_ua = $&array_ua"
@@ -88,7 +90,7 @@ echo "unit_error_pct = $&unit_error_pct"
 echo "bias_ua = $&bias_ua"
 echo "pin_ua = $&pin_ua"
 echo "pd_ua = $&pd_ua"
-echo "vbias_settle_ns = $&vbias_settle_ns"
+echo "current_settle_ns = $&current_settle_ns"
 echo "overshoot_pct = $&excess"
 echo "mirror_ns = $&mirror_ns"
 .endc

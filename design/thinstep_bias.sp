@@ -21,7 +21,10 @@ xsink_mid sink_mid1 input sink_mid2 vss sg13_lv_nmos w=8u l=0.3u ; copy of the d
 xsink_bottom sink_mid2 input vss vss sg13_lv_nmos w=2u l=0.5u ; copy of the diode stack
 
 * PMOS CASCODE MIRROR
-xcascode_bias gate cascode vss rppd w=0.5u l=46.2u ; 24 kOhm, leaves 0.20 to 0.23 V on both main devices, clear of triode, so the output copies the input within 0.6 % while their drains differ by up to 0.4 V
+* The bias resistor is drawn as two straight segments of half its length, joined at the far end,
+* so both of its nodes stay at the mirror.
+xcascode_bias1 gate cascode_fold vss rppd w=0.5u l=23.1u ; with its twin 24 kOhm, leaves 0.20 to 0.23 V on both main devices, clear of triode, so the output copies the input within 0.6 % while their drains differ by up to 0.4 V
+xcascode_bias2 cascode_fold cascode vss rppd w=0.5u l=23.1u ; second half of the 24 kOhm
 xinput_main input_source gate vdda vdda sg13_lv_pmos w=4u l=0.3u ; 10 uA, short enough to keep the gate node fast
 xinput_cascode gate cascode input_source vdda sg13_lv_pmos w=4u l=0.2u ; shorter than the main device, keeps the cascode gate node light
 xoutput_main output_source gate vdda vdda sg13_lv_pmos w=4u l=0.3u m=16 ; ratio 16, 160 uA into the bank
@@ -45,7 +48,9 @@ xclamp_vbias vbias pd vss vss sg13_lv_nmos w=2u l=0.13u ; takes the 10 pF on vbi
 * BOOST TIMER
 * The timer node falls from vdda, and the skewed inverter trips near vdda minus a PMOS threshold.
 * The pulse is therefore longer at low supply and slow process, where the mirror also starts later.
-xtimer_resistor pd_delayed timer vss rppd w=0.5u l=80.8u ; 42 kOhm. At fast_hot a resistor 10 % longer overshoots by 0.03 %, and one 7 % longer does not
+* The timer resistor is longer than the block is high: two segments of half its length along the bottom edge.
+xtimer_resistor1 pd_delayed timer_fold vss rppd w=0.5u l=40.4u ; with its twin 42 kOhm. At fast_hot a resistor 10 % longer overshoots by 0.03 %, and one 7 % longer does not
+xtimer_resistor2 timer_fold timer vss rppd w=0.5u l=40.4u ; second half of the 42 kOhm
 xtimer_capacitor timer vss cap_cmim w=13u l=13u ; 0.25 pF, RC about 11 ns
 xdetect_p expired timer vdda vdda sg13_lv_pmos w=2u l=0.13u ; strong side of the skewed inverter
 xdetect_n expired timer vss vss sg13_lv_nmos w=0.15u l=2u ; weak side, raises the trip point
