@@ -51,10 +51,6 @@ xclockp clock clockin vdda vdda sg13_lv_pmos w=8u l=0.18u ng=6 $ off with the cl
 xclockbn clockb clock vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 $ 19 drivers and 15 fF of wire, one inverter behind clock
 xclockbp clockb clock vdda vdda sg13_lv_pmos w=3.36u l=0.13u ng=3 $ 19 drivers and 15 fF of wire, one inverter behind clock
 
-* CLOCK WIRES
-xwireclock clock vss cparasitic c=15f $ 150 um along the drivers
-xwireclockb clockb vss cparasitic c=15f $ 150 um along the drivers
-
 * DRIVERS
 xd0 vdda vss clock clockb th0 swp0 swn0 thinstep_driver
 xd1 vdda vss clock clockb th1 swp1 swn1 thinstep_driver
