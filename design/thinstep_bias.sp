@@ -49,8 +49,8 @@ xclamp_vbias vbias pd vss vss sg13_lv_nmos w=2u l=0.13u ; takes the 10 pF on vbi
 * The timer node falls from vdda, and the skewed inverter trips near vdda minus a PMOS threshold.
 * The pulse is therefore longer at low supply and slow process, where the mirror also starts later.
 * The timer resistor is longer than the block is high: two segments of half its length along the bottom edge.
-xtimer_resistor1 pd_delayed timer_fold vss rppd w=0.5u l=40.4u ; with its twin 42 kOhm. At fast_hot a resistor 10 % longer overshoots by 0.03 %, and one 7 % longer does not
-xtimer_resistor2 timer_fold timer vss rppd w=0.5u l=40.4u ; second half of the 42 kOhm
+xtimer_resistor1 pd_delayed timer_fold vss rppd w=0.5u l=36.4u ; with its twin 38 kOhm, 10 % shorter than in the schematic bias, whose mirror nodes carried single-finger drain junctions and woke later; the drawn bias overshot by 0.49 % at fast_hot with 42 kOhm
+xtimer_resistor2 timer_fold timer vss rppd w=0.5u l=36.4u ; second half of the 38 kOhm
 xtimer_capacitor timer vss cap_cmim w=13u l=13u ; 0.25 pF, RC about 11 ns
 xdetect_p expired timer vdda vdda sg13_lv_pmos w=2u l=0.13u ; strong side of the skewed inverter
 xdetect_n expired timer vss vss sg13_lv_nmos w=0.15u l=2u ; weak side, raises the trip point

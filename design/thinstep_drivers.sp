@@ -5,21 +5,27 @@
 * fights it. A long NMOS keeper would need no foot but leaks ten times more at fast_hot.
 xmasterpassn d clock master vss sg13_lv_nmos w=0.3u l=0.13u $ passes the low level from buf_1
 xmasterpassp d clockb master vdda sg13_lv_pmos w=0.45u l=0.13u $ passes the high level from buf_1
-xmasterinvn masterb master vss vss sg13_lv_nmos w=0.4u l=0.13u $ pulls slaveb low through the slave pass gate
-xmasterinvp masterb master vdda vdda sg13_lv_pmos w=1u l=0.18u $ pulls slaveb up through the PMOS pass at slow_cold, 0.18 um leaks a third of 0.13 um
+xmasterinvn masterb master vss vss sg13_lv_nmos w=0.4u l=0.13u $ pulls pulln low through its pass gate
+xmasterinvp masterb master vdda vdda sg13_lv_pmos w=1u l=0.18u $ pulls pulln up through the PMOS pass at slow_cold, 0.18 um leaks a third of 0.13 um
 xmasterkeepn master masterb masterfoot vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, and minimum length leaks least in this kit
 xmasterfoot masterfoot clockb vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, only has to hold
 xmasterkeepp master masterb vdda vdda sg13_lv_pmos w=0.15u l=1u $ weak, so the pass NMOS writes a low without a fight
 
 * SLAVE
-* Same latch on the other phase, its keeper foot cut by clock while the slave is open.
-xslavepassn masterb clockb slaveb vss sg13_lv_nmos w=0.4u l=0.13u $ carries the falling slaveb, which drives a 1 um pull-up directly
-xslavepassp masterb clock slaveb vdda sg13_lv_pmos w=0.8u l=0.13u $ carries the rising slaveb, the slower path through the slave inverter
-xslaveinvn slave slaveb vss vss sg13_lv_nmos w=0.4u l=0.13u $ drives the swp pull-up and stack
-xslaveinvp slave slaveb vdda vdda sg13_lv_pmos w=0.8u l=0.18u $ drives the swp pull-up and stack, 0.18 um for leakage
-xslavekeepn slaveb slave slavefoot vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, as in the master
-xslavefoot slavefoot clock vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, only has to hold
-xslavekeepp slaveb slave vdda vdda sg13_lv_pmos w=0.15u l=1u $ weak, loses to the pass gate
+* Two pass gates copy masterb and its inverse into pulln and pullp, which drive the output stage
+* directly. Whichever output rises, its pull-up gate falls through an NMOS pass opened by clockb, so
+* both directions take the same path and the rising and falling cells cross together.
+xmastercopyn mastercopy masterb vss vss sg13_lv_nmos w=0.4u l=0.13u $ static copy of master, which is too weak to drive a pass gate
+xmastercopyp mastercopy masterb vdda vdda sg13_lv_pmos w=0.8u l=0.18u $ static copy of master, 0.18 um for leakage
+xpullnpassn masterb clockb pulln vss sg13_lv_nmos w=0.4u l=0.13u $ carries the falling pulln, which turns on the swn pull-up
+xpullnpassp masterb clock pulln vdda sg13_lv_pmos w=0.8u l=0.13u $ carries the rising pulln
+xpullppassn mastercopy clockb pullp vss sg13_lv_nmos w=0.4u l=0.13u $ same as the pulln pass gate
+xpullppassp mastercopy clock pullp vdda sg13_lv_pmos w=0.8u l=0.13u $ same as the pulln pass gate
+xpullnkeepn pulln pullp slavefoot vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, as in the master
+xpullpkeepn pullp pulln slavefoot vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, as in the master
+xslavefoot slavefoot clock vss vss sg13_lv_nmos w=0.3u l=0.13u $ cut while the slave is open, so the pass gates never fight the keepers
+xpullnkeepp pulln pullp vdda vdda sg13_lv_pmos w=0.15u l=1u $ weak, loses to the pass gate
+xpullpkeepp pullp pulln vdda vdda sg13_lv_pmos w=0.15u l=1u $ weak, loses to the pass gate
 
 * OUTPUT STAGE
 * Each output can fall only through the other output, so the rising gate is above the NMOS
@@ -28,12 +34,12 @@ xslavekeepp slaveb slave vdda vdda sg13_lv_pmos w=0.15u l=1u $ weak, loses to th
 * the other output pulls it down. Every steady state drives both outputs.
 * The gates overshoot vdda by 0.1 to 0.15 V for about 0.2 ns in each change, because the tail
 * rises while both switches conduct.
-xswnup swn slaveb vdda vdda sg13_lv_pmos w=1u l=0.18u $ fast rise into a 16-finger switch gate (about 7 fF)
+xswnup swn pulln vdda vdda sg13_lv_pmos w=1u l=0.18u $ fast rise into a 16-finger switch gate (about 7 fF)
 xswndowncross swn swp swnstack vss sg13_lv_nmos w=0.6u l=0.13u $ stack of two, slower than the rise to keep the crossing high
-xswndown swnstack slaveb vss vss sg13_lv_nmos w=0.6u l=0.13u $ stack of two, as above
-xswpup swp slave vdda vdda sg13_lv_pmos w=1u l=0.18u $ fast rise into a 16-finger switch gate (about 7 fF)
+xswndown swnstack pulln vss vss sg13_lv_nmos w=0.6u l=0.13u $ stack of two, as above
+xswpup swp pullp vdda vdda sg13_lv_pmos w=1u l=0.18u $ fast rise into a 16-finger switch gate (about 7 fF)
 xswpdowncross swp swn swpstack vss sg13_lv_nmos w=0.6u l=0.13u $ stack of two, slower than the rise to keep the crossing high
-xswpdown swpstack slave vss vss sg13_lv_nmos w=0.6u l=0.13u $ stack of two, as above
+xswpdown swpstack pullp vss vss sg13_lv_nmos w=0.6u l=0.13u $ stack of two, as above
 .ends thinstep_driver
 
 .subckt thinstep_drivers vdda vss clk
@@ -42,14 +48,14 @@ xswpdown swpstack slave vss vss sg13_lv_nmos w=0.6u l=0.13u $ stack of two, as a
 + swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18
 
 * CLOCK BUFFER
-* clockb is taken from clock, not from clk, so it lags by one inverter. The slave's PMOS pass
-* opens first and the slower 1-to-0 path through the slave inverter catches up with the 0-to-1 path.
+* clockb is taken from clock, so it lags by one inverter. Every output change waits for clockb to
+* open an NMOS pass, so the lag moves all cells alike.
 xclockinn clockin clk vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 $ light load on the off-chip buf_4
 xclockinp clockin clk vdda vdda sg13_lv_pmos w=2.24u l=0.13u ng=2 $ light load on the off-chip buf_4
-xclockn clock clockin vss vss sg13_lv_nmos w=4.44u l=0.13u ng=6 $ 19 drivers, the clockb inverter and 15 fF of wire
+xclockn clock clockin vss vss sg13_lv_nmos w=4.44u l=0.13u ng=6 $ 19 drivers, the clockb inverter and the drawn spine
 xclockp clock clockin vdda vdda sg13_lv_pmos w=8u l=0.18u ng=6 $ off with the clock stopped, so 0.18 um for leakage
-xclockbn clockb clock vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 $ 19 drivers and 15 fF of wire, one inverter behind clock
-xclockbp clockb clock vdda vdda sg13_lv_pmos w=3.36u l=0.13u ng=3 $ 19 drivers and 15 fF of wire, one inverter behind clock
+xclockbn clockb clock vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 $ 19 drivers and the drawn spine, one inverter behind clock
+xclockbp clockb clock vdda vdda sg13_lv_pmos w=3.36u l=0.13u ng=3 $ 19 drivers and the drawn spine, one inverter behind clock
 
 * DRIVERS
 xd0 vdda vss clock clockb th0 swp0 swn0 thinstep_driver

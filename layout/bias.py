@@ -623,7 +623,7 @@ def draw_logic(drawing, right_edge):
 # RESISTORS AND TIMER CAPACITOR
 # Both long resistors are folded into two straight segments of the schematic's total length,
 # with both ends on one side: the timer's along the bottom edge, the cascode bias's at the right edge.
-TIMER_R = ("0.5u", "40.4u", 1.5, (0.3, 1.8))   # w, l of a segment, x of the bodies, y of the bodies
+TIMER_R = ("0.5u", "36.4u", 5.5, (0.3, 1.8))   # w, l of a segment, x of the bodies, y of the bodies
 CASCODE_R = ("0.5u", "23.1u", (56.0, 57.5))    # w, l of a segment, x of the bodies
 CAPACITOR = ("13u", (40.1, 20.6))
 STACK_CENTRE = 46.5
