@@ -13,14 +13,14 @@ SIM = signoff sim $(CONFIG) -j $(JOBS)
 PYTHON ?= python3
 STAMP = build/setup.stamp
 
-.PHONY: setup logic generate check-generated sim mc model datasheet unit-mc bias bias-crossing case-restart case-flipped wakeup-cases full-scale-draws baseline crossings layout test signoff clean
+.PHONY: setup logic extracted generate check-generated sim mc model datasheet unit-mc bias bias-crossing case-restart case-flipped wakeup-cases full-scale-draws baseline crossings layout test signoff clean
 
 # SET-UP
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
-setup: $(STAMP) logic layout
+setup: $(STAMP) logic layout extracted
 
 logic: build/logic/thinstep_logic.vvp
 
@@ -58,12 +58,28 @@ check-generated:
 	  cmp build/generated/benches/$$name.sp benches/$$name.sp || exit 1; done
 
 # LAYOUT
+BLOCKS = array bias switches drivers
 layout: $(STAMP)
-	$(PYTHON) layout/array.py
+	for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
+
+# EXTRACTION
+# Magic's netlist of each drawn block from its own configuration, then with shorted dummies dropped and
+# parallel fingers merged, which is what the whole DAC simulates.
+extracted: layout
+	for block in $(BLOCKS); do \
+	  signoff extract signoff/thinstep_$$block.toml thinstep_$$block || exit 1; \
+	  $(PYTHON) -m thinstep.extracted build/extracted/thinstep_$$block.spice build/extracted/thinstep_$$block.reduced.spice || exit 1; \
+	done
 
 # SIMULATION
+# The benches run one after the other, shortest first; the ramp prints nothing until it ends.
 sim: setup
-	$(SIM) ramp wakeup step --corner $(call corner_name,$(CORNER))
+	@echo "step: full-scale step, codes 0 to 255 and back; about 1.5 minutes on one core"
+	$(SIM) step --corner $(call corner_name,$(CORNER))
+	@echo "wakeup: release from a 300 ns power-down to 0.5 LSB of full scale; about 2.5 minutes on one core"
+	$(SIM) wakeup --corner $(call corner_name,$(CORNER))
+	@echo "ramp: codes 0 to 255 at 50 MS/s through the logic; about 12 minutes on one core"
+	$(SIM) ramp --corner $(call corner_name,$(CORNER))
 
 mc: setup
 	$(SIM) linearity --samples $(SEEDS) --corner $(call corner_name,$(CORNERS))

@@ -23,8 +23,4 @@ xswitches vdda vss
 + outp outn
 + thinstep_switches
 
-* WIRE LOADS
-* The array is drawn and simulated extracted, so only the outputs keep an estimate.
-xcoutp outp vss cparasitic c=100f
-xcoutn outn vss cparasitic c=100f
 .ends thinstep_core

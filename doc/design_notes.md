@@ -85,6 +85,7 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
   - NMOS stacks 32/0.3, 8/0.3 um over four 4/1 um devices: 306 to 326, 294 to 319 and 315 to 333 uA; wake-up 72, 80 and 72 ns, which would take the 0 pF reference case (82.8 ns at fast_hot) past 100 ns.
   - NMOS stacks 48/1.5, 12/1.5, 6/6 um and PMOS main devices 24/1.8 um: sigma 2.5 to 3.1 uA, 312.1 to 322.4, 303.1 to 314.9 and 318.9 to 328.1 uA, so slow_cold still misses by 2.9 uA; the gate area on the two 10 uA nodes grows from 46 to 986 um2 and wake-up from 52 to 420 ns.
   - The same with the mirror gates held through power-down by switches at the stack sources or drains instead of clamped: 240 to 270 ns, and 160 to 173 ns with 16/1.2 um PMOS devices. Cutting the drains moves the channel charge under the held gates (the cascode node falls by 0.33 to 0.47 V), and the PMOS gate then recovers with a time constant of about 30 ns.
+- Out of reach with a 10 uA reference. The current sigma of a mirror device goes as the root of ((gm/ID)^2 AVT^2 + Abeta^2) / (W L), while its gate capacitance goes as W L, and at release the 10 uA must bring that capacitance back by about the device's overdrive. The product of the variance and the node's recovery time is therefore set by the reference current and the kit's coefficients, whatever the area. Today the mirrors give about 5.7 % sigma (NMOS stacks 5.2 %, PMOS mirror 2.4 %) and recover in 15 to 21 ns. The band of 4 % over 60 draws needs about 1.3 %, a 19-fold smaller variance, so at 10 uA the mirror nodes would recover in roughly 300 to 400 ns, as the second attempt found (404 to 440 ns). Moving the ratio of 16 into the NMOS mirror would not help, because the diode on the 10 uA node keeps its own term while the sink's larger area only averages the sink's share. The row carries `out_of_reach` with the three attempts and stays printed as unmet with its best figure. A reference several times larger would lower the product in proportion, at a cost in supply current and a change of the interface.
 - Left: the row stays pending. Below 2 uA of sigma at slow_cold the 16-fold PMOS gate and the NMOS stacks need several hundred um2 of gate on nodes that the 10 uA must charge at release, which no variant did within 100 ns. A larger current on the PMOS gate, the ratio of 16 moved off the 10 uA node, or a full-scale trim would each change the plan. The tails also sit 0.15 V below the bank's drain at slow_cold and 0.09 and 0.34 V above it at typ and fast_hot, which at 25 uA/V (12 MOhm a unit) moves the nominal by -5.8 and +4.4 uA. A diode-connected bank cannot put its drain above its gate, and a follower from a replica switch runs out of supply at 1.08 V.
 
 ## Full scale high at fast_hot
@@ -165,3 +166,47 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Seen: in the clean-clone CI of commit a9b3360 the switch-source slip did not fail sfdr_nominal; the linearity command stopped at every corner with "the driver step does not rise from 127 to 128", so the row gave no value and signoff counted the fault as not caught.
 - Cause: the slip leaves cell 7 without a path on outp below code 128, so the major transition falls instead of rising. The model took its LSB in volts from that step's own levels and refused a step that did not rise.
 - Fix: the model takes the LSB in volts from its static transfer, fitted to the sweep's cell patterns, and no longer requires the step to rise. With the slip the model's SFDR reads 40.62 dBc at typ (against 68.57 dBc without it), and the fault is caught at the three corners in the clean-clone CI of commit e3e31da.
+
+## Extracted blocks far over the CPU budget
+- Seen: Magic's extraction gives one device a finger, so the drawn bias came out as 773 devices (the bank's five rows of 129 fingers alone are 645) and the switches as 510, against 38 and 42 in the schematics. With the bank and switches typed out finger by finger, a linearity draw at typ took 248 s in its sweep, 16 s in `.noise` and 46 s in the driver step, against 159, 11 and 29 s side by side, which would have put the linearity bench alone near 300 CPU minutes.
+- Cause: each finger is a PSP evaluation at every Newton iteration. The drawn array also carries 345 dummy devices with all four terminals on vss, which the schematic leaves out and LVS drops.
+- Fix: `make extracted` takes Magic's netlist of each block from its own configuration (`signoff extract`) and thinstep/extracted.py drops every element whose terminals share one net and merges parallel fingers of one size into a kit device with m, keeping the mean junction areas and every capacitor. signoff/thinstep.toml simulates that netlist through its `extracted` key, and signoff checks that it matches the schematic and holds Magic's capacitance. The block configurations keep Magic's own netlist for their rows. With the array reduced, the sweep took 137 s against 167 s side by side, with every figure unchanged to the printed digit.
+- Note: a merged device draws one mismatch value for its m fingers, as the schematic's kit devices with m do, so the bank's statistics are those of the schematic.
+
+## Switches layout: first DRC and LVS runs
+- Seen: LVS found swn15, swn16 and swn17 each one gate short; DRC flagged Pin.e at the vss label; LVS then reported a dummy resistor reaching vss only through the substrate.
+- Cause: the Metal1 that stretches a short gate bar out to its via stack was drawn toward the cell's centre, away from the via; the label box stuck out of the tie's Metal1, which the tie primitive draws 0.02 um inside its Activ; the top and bottom vss rails met only through the substrate.
+- Fix: the stretch spans from the bar to the via on either side, the label sits inside the rail, and Metal1 straps join the rails at both ends of the block.
+
+## Switches: outputs coupled to each other
+- Seen: with the output buses 0.3 um apart, outp and outn each carried 109 fF, 30 fF of it to each other, which counts about twice in a differential step.
+- Fix: the buses 0.9 um apart (the block 0.6 um taller): 89.8 fF each, 9.45 fF between them, and 0.07 fF of difference between the two outputs.
+- Also: the switch_step figure moves with the maximum time step (7.73 ns at 0.1 ns, 7.67 ns at 0.2 ns, 7.18 ns at 0.5 ns at typ), so the bench keeps the 0.2 ns step of the whole DAC's step bench.
+
+## Bias layout: first DRC and LVS runs
+- Seen, in turn: M1.b notches where the tie primitive's Metal1 stopped 0.02 um short of an abutting rail; V1.b between a bus via and a bar-pad via 0.18 um apart; CntB.a1 and CntB.b2 where overlapping tie boxes merged their contacts into bars; pSD.b between two ties 0.18 um apart; EXTB.c between the timer resistor and a tie; V1.c1 at an rppd head, whose Metal1 is only 0.3 um long; M3.c1, M4.c1 and V2.c1 at stacked vias on line ends. LVS found gate shorted to cascode, pdb shorted to vdda, and NMOS stack rails joined to vss only through the substrate.
+- Fix: full Metal1 over the ties, one via where a pad meets a bus, abutting instead of overlapping ties, a pSD bridge, the resistors 0.1 um lower, the head via 0.28 um from the body, line ends past their vias, the cascode bar's Metal1 started at its right end to keep the break to the gate bar, the pdb stack moved clear of the gate clamp, and the stack rails joined to the bank's tie in Metal1.
+
+## Bias: fingering moved the mirror
+- Seen: on the extracted block the input node sat 18.6 mV above the schematic's at slow_cold, and the bias bench read 2.6 % overshoot there.
+- Cause: the NMOS stacks drawn as 0.5 and 2 um fingers moved their threshold (narrow channel), and the 8/0.2 um input switch drawn as two 4 um fingers sat in weak inversion at slow_cold.
+- Fix: stack fingers of 4, 4 and 1 um, which leaves 14 mV (input 0.517 V against 0.503 V), and the input switch as one 8 um finger.
+
+## Bias: drawn mirror woke faster and the boost overshot
+- Seen: the extracted bias overshot the final array current by 0.49 % at fast_hot and 0.24 % at slow_cold, against 0.2 % at most in the plan, where the schematic overshoots by nothing.
+- Cause: the drawn fingers share their diffusions, so the mirror nodes carry less drain junction than the schematic's single-finger devices (the 32 um sink's drains 6.1 pF a um2 of area and 35 um of perimeter in the extraction, against 10.9 and 64.7 um in the model's default). The gate and cascode nodes come back sooner at release, and the fixed boost then overfills vbias. With the wiring capacitors removed the extracted block overshot 7.5 %, so the wiring is not the cause.
+- Fix: the timer resistor 10 % shorter (38 instead of 42 kOhm). The bias bench reads 51.2, 42.1 and 34.3 ns to 0.2 % of the array current at typ, slow_cold and fast_hot with no overshoot, against 44.1, 41.7 and 44.0 ns before.
+
+## Drivers layout: first DRC runs and the clock wiring
+- Seen: DRC off-grid errors in the 8 um, six-finger clock PMOS (1.3333 um a finger); CntB.a1 where a 0.15 um and a 0.4 um device shared a diffusion; clock and clockb at 182 and 170 fF against 15 fF estimated; binary cells crossing 14 to 27 ps late.
+- Cause: the finger width is off the 5 nm grid; the row primitive places a single contact at the bottom of a wider diffusion rather than in its middle; every cell had clock and clockb columns side by side and the two spines ran together (83 fF between them); the binary cells' dummy gate bars faced 15 vdda strip ends (2.7 fF more on swp and swn).
+- Fix: 1.33 um fingers (7.98 um, within LVS's 1 %); separate chains with the least Activ gap, joined in Metal1; spines through the middle of each cell between the clocked NMOS and PMOS rows, 1.5 um apart, with feed columns in the middle cell only (66 and 59 fF); each dummy as one horizontal finger with a single poly contact (6 to 9 ps).
+
+## Drivers: skew set by the clock wiring
+- Seen: the drawn drivers read 32.7, 8.3 and 35.1 ps of driver_skew at typ, slow_cold and fast_hot, against 20 ps, all of it in the 127-to-128 change, where some cells rise and others fall; the 0-to-255 change read 7.8 to 9.3 ps. The schematic alone read 32, 32 and 24 ps without wire loads and 11 to 13 ps with the 15 fF estimates.
+- Cause: the old slave raised swn from slaveb directly but swp through one more inverter, and balanced the two with the lag of clockb behind clock. That lag follows the clock wiring, by about 1.1 ps a fF at typ and 2.6 ps a fF at slow_cold, so no buffer size held all three corners with the drawn spines (twice the clock buffer gave 102, 125 and 74 ps).
+- Fix: a symmetric slave. Two pass gates copy masterb and a static copy of master into pulln and pullp, which drive the output stage directly, so whichever output rises waits for an NMOS pass on clockb. On the schematic with 66 and 59 fF on the spines the skew reads 1.97, 3.62 and 1.86 ps, against 51, 141 and 17 ps for the old slave with the same loads.
+
+## Planted circuit faults on drawn blocks
+- Seen: with every block simulated from its extraction, a fault patched into a schematic alone left the extraction unmatched, and signoff gave its row no value.
+- Fix: each circuit fault changes the schematic and the drawn block alike, and its build step (`make extracted`) draws and extracts the copy again. The iref switch now takes its gate from pd instead of pdb, and cell 7's switch pair has its gates crossed; both pass DRC and LVS in their block configurations.
