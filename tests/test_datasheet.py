@@ -7,7 +7,17 @@ from thinstep.measure import MeasureError
 
 CORNERS = {"typ": ("tt", 1.2, 27), "slow_cold": ("ss", 1.08, -40), "fast_hot": ("ff", 1.32, 85)}
 SWING = 0.64
-EXTRACTED = "* The cells of the bench\n* thinstep_array, extracted by Magic\n.subckt thinstep_array vss vbias\n.ends\n"
+CORE = "".join(f"* {block}, extracted by the project\n* {block}\n.subckt {block}\n.ends {block}\n"
+               for block in ("thinstep_bias", "thinstep_array", "thinstep_drivers", "thinstep_switches"))
+EXTRACTED = "* The cells of the bench\n" + CORE
+
+# Extracted netlists: a capacitor counts on both of its nets
+NETLISTS = {
+    "array": "* thinstep_array, extracted by Magic\n.subckt thinstep_array vss vbias\nC0 vbias vss 400e-15\nC1 vbias tail0 24e-15\n.ends\n",
+    "bias": "* thinstep_bias, extracted by Magic\n.subckt thinstep_bias vdda vss vbias\nC0 vbias vss 2.5e-13\nC1 vbias gate 1e-14\nC2 gate vdda 5e-15\n.ends\n",
+    "switches": "* thinstep_switches\n.subckt thinstep_switches vdda vss outp outn\nC0 outp vss 80e-15\nC1 outn vss 81e-15\nC2 outp outn 9e-15\nC3 vss vdda 1e-13\n.ends\n",
+    "drivers": "* thinstep_drivers\n.subckt thinstep_drivers vdda vss clk\nC0 clock vss 60e-15\nC1 clockb vss 55e-15\nC2 clock clockb 1e-15\n.ends\n",
+}
 
 # INL bow and model SFDR of each linearity run, (corner, draw), draw 0 is the nominal run
 BOWS = {("typ", 0): 0.01, ("typ", 1): 0.3, ("typ", 2): 0.45, ("slow_cold", 0): 0.02, ("slow_cold", 1): 0.6,
@@ -201,10 +211,12 @@ def project(tmp_path):
     for bench, corner in (("wakeup_short", "fast_hot"), ("wakeup_no_cpin", "fast_hot"), ("wakeup_large_cpin", "slow_cold")):
         deck_logs(spec / bench / corner, "time_ns = 80.0\n")
     baseline(tmp_path / "baseline", tmp_path / "baseline_mc")
-    text(tmp_path / "layout_array.png", "picture")
+    for name in ("array", "bias", "switches", "drivers"):
+        text(tmp_path / "pictures" / f"layout_{name}.png", "picture")
+        text(tmp_path / "extracted" / f"thinstep_{name}.spice", NETLISTS[name])
     arguments = [str(run), "--output", str(tmp_path / "doc"), "--config", str(config(tmp_path)),
                  "--baseline", str(tmp_path / "baseline"), "--baseline-mc", str(tmp_path / "baseline_mc"),
-                 "--layout", str(tmp_path / "layout_array.png")]
+                 "--layout", str(tmp_path / "pictures"), "--extracted", str(tmp_path / "extracted")]
     return tmp_path, arguments
 
 
@@ -265,6 +277,9 @@ def test_datasheet_of_a_synthetic_run(project):
     assert "worst of 6 draws (2 a corner), at slow_cold draw 1 |  |  | 0.6 | LSB | at most 1 | met |" in rows["INL, endpoint fit"]
     assert "| 55.5 |  |  | dBc | at least 50 (stretch 56) | met, stretch missed | linearity, model" in rows["SFDR"]
     assert "| 290 |  | 325 | uA | 306 to 332 | missed, 1 of 6 outside |" in rows["Full scale over mismatch"]
+    low, high = (datasheet.number(100 * (value / 318.75 - 1)) for value in (290, 325))
+    assert f"| {low} |  | {high} | % |  | as measured |" in rows["Gain error over mismatch"]
+    assert low.startswith("-9.0") and high.startswith("1.96")
     assert "| 0.1344 | uA |" in rows["Power-down current, vddd"]
     assert "48.59 ns | 42.02 ns" in rows["Wake-up to 0.5 LSB"]
     assert "1.88 to 2.01 % | 1.82 to 2.14 %" in rows["Unit current sigma, slow_cold, 2 draws of 200 units"]
@@ -273,6 +288,10 @@ def test_datasheet_of_a_synthetic_run(project):
     text = "\n".join(lines)
     assert "typ draw 2 (0.450 LSB), slow_cold draw 1 (0.600 LSB), fast_hot draw 2 (0.350 LSB)" in text
     assert "for slow_cold draw 1, the run with the lowest SFDR of all linearity runs (55.5 dBc)" in text
+    assert "| thinstep_bias | vbias | 260 | 300 |" in text and "| thinstep_bias | gate | 15 |  |" in text
+    assert "| thinstep_switches | outn | 90 | 100 |" in text and "| thinstep_switches | outp | 89 | 100 |" in text
+    assert "| thinstep_drivers | clock | 61 | 15 |" in text and "vss" not in text.split("## Layout")[1].split("##")[0]
+    assert "(../pictures/layout_bias.png)" in text
     for name in ("linearity", "step", "wakeup", "spectrum", "model_inl"):
         path = folder / "doc" / f"datasheet_{name}.png"
         assert path.stat().st_size < 80_000
@@ -308,7 +327,9 @@ def replace(old, new):
     ("run/spec/wakeup/slow_cold/wakeup_out.dat", replace("e-01", "e-0l"), "wakeup_out.dat"),
     ("run/spec/powerdown/fast_hot/run.log", replace("ipd_vddd_ua", "ipd_logic_ua"), "ipd_vddd_ua"),
     ("baseline/spec/baseline_units/typ/run.log", replace("tst_vbias_pf = 8.34", "tst_vbias_pf = 8.34 pF\ntst_vbias_pf = 9"), "tst_vbias_pf"),
-    ("layout_array.png", drop, "layout_array.png is missing"),
+    ("pictures/layout_drivers.png", drop, "layout_drivers.png is missing"),
+    ("extracted/thinstep_bias.spice", drop, "thinstep_bias.spice is missing"),
+    ("extracted/thinstep_switches.spice", replace("C2 outp outn 9e-15", "C2 outp outn 9fF"), "is not a capacitance"),
 ])
 def test_missing_or_garbled_input_fails(project, capsys, path, change, message):
     folder, arguments = project
@@ -327,3 +348,47 @@ def test_missing_baseline_names_make_baseline(project, capsys, name):
     assert datasheet.main(arguments) == 1
     error = capsys.readouterr().err
     assert name in error and "make baseline" in error
+
+
+# VIEWS
+@pytest.mark.parametrize("cells, expected", [
+    (CORE, "extracted core"),
+    ("* thinstep_array, extracted by Magic\n* thinstep_array\n* thinstep_bias\n* thinstep_switches\n",
+     "extracted array, other blocks schematic"),
+    ("* thinstep_bias\n* thinstep_array, extracted by Magic\n* thinstep_array\n", "extracted array, other blocks schematic"),
+    ("* thinstep_array, extracted by Magic\n* thinstep_array\n", "extracted array"),
+    ("* thinstep_bias\n* thinstep_array\n* thinstep_drivers\n* thinstep_switches\n", "schematic"),
+])
+def test_view_names_the_extracted_blocks(tmp_path, cells, expected):
+    datasheet._views.clear()
+    text(tmp_path / "cells.spice", "* The cells of the bench\n" + cells)
+    assert datasheet.view(datasheet.Run("step", "typ", 0, tmp_path)) == expected
+
+
+def test_view_without_cells_fails(tmp_path):
+    datasheet._views.clear()
+    with pytest.raises(MeasureError):
+        datasheet.view(datasheet.Run("step", "typ", 0, tmp_path))
+
+
+# WIRING
+def test_net_capacitance_counts_both_nets(tmp_path):
+    text(tmp_path / "cell.spice", NETLISTS["bias"])
+    totals = datasheet.net_capacitance(tmp_path / "cell.spice")
+    assert totals == pytest.approx({"vbias": 260.0, "vss": 250.0, "gate": 15.0, "vdda": 5.0})
+
+
+def test_wiring_table_orders_nets_and_keeps_estimates():
+    wiring = {"thinstep_switches": {"outp": 10.0, "outn": 90.0, "tail3": 50.0, "tail4": 60.0, "tail5": 40.0, "vss": 500.0}}
+    lines = [line for line in datasheet.wiring_table(wiring).splitlines() if line.startswith("| thinstep")]
+    assert [line.split(" | ")[1] for line in lines] == ["outn", "tail4", "tail3", "outp"]
+    assert lines[-1].endswith("| 10 | 100 |")
+
+
+def test_net_capacitance_without_capacitors_fails(tmp_path):
+    text(tmp_path / "cell.spice", ".subckt cell a b\n.ends\n")
+    with pytest.raises(MeasureError):
+        datasheet.net_capacitance(tmp_path / "cell.spice")
+    text(tmp_path / "cell.spice", ".subckt cell a b\nC0 a 1e-15\n.ends\n")
+    with pytest.raises(MeasureError):
+        datasheet.net_capacitance(tmp_path / "cell.spice")

@@ -237,15 +237,29 @@ def nominal(runs, corners, what):
 _views = {}
 
 
+BLOCKS = ("thinstep_bias", "thinstep_array", "thinstep_drivers", "thinstep_switches")
+
+
 def view(run):
-    """Netlist of a run: the array extracted, or everything schematic."""
+    """Netlist of a run: the extracted core when every block it holds is extracted, else which blocks are."""
     if run.bench in FIXED_VIEWS:
         return FIXED_VIEWS[run.bench]
     if run.folder not in _views:
         cells = need(run.folder / "cells.spice")
         with cells.open(errors="replace") as stream:
             headings = [line.strip().lower() for line in stream if line.startswith("*")]
-        _views[run.folder] = "extracted array" if "* thinstep_array, extracted by magic" in headings else "schematic"
+        held = [block for block in BLOCKS if any(line.split(",")[0] == f"* {block}" for line in headings)]
+        extracted = [block for block in held if any(line.startswith(f"* {block}, extracted by") for line in headings)]
+        if not extracted:
+            _views[run.folder] = "schematic"
+        elif extracted == list(BLOCKS):
+            _views[run.folder] = "extracted core"
+        elif extracted == held:
+            names = " and ".join(block.removeprefix("thinstep_") for block in extracted)
+            _views[run.folder] = f"extracted {names}"
+        else:
+            names = " and ".join(block.removeprefix("thinstep_") for block in extracted)
+            _views[run.folder] = f"extracted {names}, other blocks schematic"
     return _views[run.folder]
 
 
@@ -467,9 +481,10 @@ class Inputs:
     baseline: dict
     layout: Path
     sources: list
+    wiring: dict = field(default_factory=dict)
 
 
-def gather(run, config, baseline, baseline_mc, layout):
+def gather(run, config, baseline, baseline_mc, layout, extracted):
     spec = need(run / "spec", "signoff run signoff/thinstep.toml leaves it")
     corners = list(config.corners)
     results = read_results(spec, config)
@@ -512,9 +527,53 @@ def gather(run, config, baseline, baseline_mc, layout):
                for one in nominal(runs_of(spec, "wakeup", corners), corners, spec / "wakeup")}
     standby = [(one, figure(one, "ipd_vddd_ua")) for one in runs_of(spec, "powerdown", corners)]
 
-    picture = need(layout, "python3 layout/array.py --png doc/layout_array.png draws it")
+    for block in BLOCKS:
+        name = block.removeprefix("thinstep_")
+        need(layout / f"layout_{name}.png", f"python3 layout/{name}.py --png doc/layout_{name}.png draws it")
+    wiring = {block: net_capacitance(need(extracted / f"{block}.spice", "make extracted leaves it")) for block in BLOCKS}
     return Inputs(run, config, results, worst_inl, worst_sfdr, sfdr, nominal_figures, steps, wakeups,
-                  standby, read_baseline(baseline, baseline_mc, config), picture, [run, baseline, baseline_mc])
+                  standby, read_baseline(baseline, baseline_mc, config), layout, [run, baseline, baseline_mc, extracted],
+                  wiring)
+
+
+# Wire loads that the schematics carried before their blocks were drawn, in fF
+ESTIMATES = {("thinstep_bias", "vbias"): 300, ("thinstep_switches", "outp"): 100, ("thinstep_switches", "outn"): 100,
+             ("thinstep_drivers", "clock"): 15, ("thinstep_drivers", "clockb"): 15}
+SUPPLY_NETS = ("vss", "vdda")
+
+
+def net_capacitance(path):
+    """Total wiring capacitance of each net of an extracted netlist in fF, a capacitor counting on both its nets."""
+    totals = {}
+    for number_, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or not words[0].upper().startswith("C"):
+            continue
+        if len(words) != 4:
+            raise MeasureError(f"{path}:{number_}: a capacitor needs two nets and a value: {line}")
+        try:
+            farad = float(words[3])
+        except ValueError:
+            raise MeasureError(f"{path}:{number_}: {words[3]!r} is not a capacitance") from None
+        if not np.isfinite(farad) or farad < 0:
+            raise MeasureError(f"{path}:{number_}: {words[3]!r} is not a capacitance")
+        for net in words[1:3]:
+            totals[net] = totals.get(net, 0.0) + farad * 1e15
+    if not totals:
+        raise MeasureError(f"{path} holds no capacitor")
+    return totals
+
+
+def wiring_table(wiring, largest=3):
+    """The largest signal nets of each block and every net that had an estimate."""
+    lines = []
+    for block, totals in wiring.items():
+        signals = sorted((net for net in totals if net not in SUPPLY_NETS), key=lambda net: -totals[net])
+        shown_nets = signals[:largest] + [net for (owner, net) in ESTIMATES if owner == block and net not in signals[:largest]]
+        for net in shown_nets:
+            estimate = ESTIMATES.get((block, net))
+            lines.append([block, net, number(totals.get(net, 0.0)), "" if estimate is None else number(estimate)])
+    return table(["Block", "Net", "Extracted, fF", "Estimate before, fF"], lines)
 
 
 def read_baseline(folder, folder_mc, config):
@@ -710,6 +769,18 @@ def band(result, parameter, conditions):
             f"{result.row.bench}, {views(result)}"]
 
 
+def gain_error(result, parameter, conditions):
+    """Least and greatest full scale of every draw against 255 x 1.25 uA, in percent, with the sigma of the draws."""
+    if not result.entries:
+        return [parameter, conditions, "", "", "", "%", "", "not measured", "not run"]
+    ideal = 255 * 1.25
+    values = np.array(result.values())
+    errors = 100 * (values / ideal - 1)
+    sigma = 100 * np.std(values, ddof=1) / np.mean(values) if len(values) > 1 else float("nan")
+    return [parameter, f"{conditions}; {len(values)} draws, sigma {number(sigma)} %", number(errors.min()), "",
+            number(errors.max()), "%", "", "as measured", f"{result.row.bench}, {views(result)}"]
+
+
 def logged(inputs, name, parameter, conditions, unit, model=False, bench="linearity"):
     """A figure of the logs without mismatch, over the corners."""
     values = inputs.nominal_figures[name]
@@ -727,6 +798,7 @@ def characteristics(inputs):
         corner_spread(inputs, results["full_scale"], parameter="Full scale, no mismatch",
                       conditions="10 uA into iref, stated against the measured pin current"),
         band(results["full_scale_mismatch"], "Full scale over mismatch", "10 uA into iref, every corner"),
+        gain_error(results["full_scale_mismatch"], "Gain error over mismatch", "against 255 x 1.25 uA, every corner"),
         logged(inputs, "pin_ua", "Pin current into iref", "no mismatch, from the bench reference", "uA"),
         worst_only(results["dnl"], parameter="DNL, worst code", conditions="every corner"),
         worst_only(results["inl"], parameter="INL, endpoint fit", conditions="every corner"),
@@ -842,8 +914,9 @@ def document(inputs, names, layout_link, sources):
         "",
         f"Every figure comes from the signoff run in `{shown(inputs.run)}`{inputs.source}, except the comparison with the "
         "long-channel baseline, which comes from `make baseline`. The View column names the netlist. In the extracted "
-        "array view the source array is extracted from its layout with its wiring capacitance, and the bias block, "
-        "drivers and switches are schematics with an estimated 100 fF of wiring on each output. The model view is "
+        "core view the bias block, the source array, the drivers and the switches with their loads are each "
+        "extracted from their layouts with their wiring capacitance, and only the wiring between the blocks is left "
+        "out. The model view is "
         "the numpy and scipy error model, fitted to the block runs of the same corner and mismatch draw. Limits are "
         "the specification's, and own rows are bars that the project adds.",
         "",
@@ -942,12 +1015,36 @@ def document(inputs, names, layout_link, sources):
         f"(largest {number(model_error)} LSB), with the {number(config.row('model_agreement').maximum)} LSB limit "
         "dashed.",
         "",
-        "## Layout of the source array",
+        "## Layout",
         "",
-        f"![Source array]({layout_link})",
+        "Each block is drawn by its own klayout.db script under layout/ and simulated extracted, capacitance only.",
         "",
-        "The drawn array of 255 units and the dummy ring on one poly pitch, as written by layout/array.py. Rows are "
-        "mirrored in pairs on a shared vbias line, and the tails leave on Metal3 to one side.",
+        f"![Source array]({layout_link}/layout_array.png)",
+        "",
+        "The source array: 255 units and the dummy ring on one poly pitch, rows mirrored in pairs on a shared vbias "
+        "line. Tail k leaves the bottom edge between columns k - 1 and k, so the switch pairs below sit on the site "
+        "pitch in tail order.",
+        "",
+        f"![Bias block]({layout_link}/layout_bias.png)",
+        "",
+        "The bias block: the bank as five rows of the array unit's fingers (left), the PMOS mirror with end dummies "
+        "(top), the NMOS stacks and the boost timer (right), and the boost switch and resistor beside the vbias "
+        "strap on the left edge.",
+        "",
+        f"![Switches]({layout_link}/layout_switches.png)",
+        "",
+        "The switches: each pair under its tail's exit, outp and outn side by side through every cell, and the two "
+        "loads interleaved between dummy segments at the left end.",
+        "",
+        f"![Drivers]({layout_link}/layout_drivers.png)",
+        "",
+        "The drivers: 19 identical cells on the same pitch, each under its switch pair, with the clock buffer under "
+        "cell 9 feeding the spines from the middle.",
+        "",
+        "The largest extracted nets of each block (Magic, total wiring capacitance of the net), and the estimates "
+        "that the schematics carried before the blocks were drawn:",
+        "",
+        wiring_table(inputs.wiring),
         "",
         "## TST against the long-channel baseline",
         "",
@@ -1007,14 +1104,17 @@ def main(argv=None):
     parser.add_argument("--baseline-mc", type=Path, default=SIGNOFF / "thinstep.sim.unit_mc+baseline_unit_mc",
                         help="folder of the unit Monte Carlo runs of make baseline")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "thinstep.toml")
-    parser.add_argument("--layout", type=Path, default=ROOT / "doc" / "layout_array.png", help="picture of the drawn array")
+    parser.add_argument("--layout", type=Path, default=ROOT / "doc", help="folder of the layout pictures of the four blocks")
+    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted",
+                        help="folder of Magic's netlists of the four blocks (make extracted)")
     parser.add_argument("--source", default="", help="where the run was made, such as a CI run and its commit")
     arguments = parser.parse_args(argv)
     _printed.clear()
     _views.clear()
     try:
         config = read_config(arguments.config)
-        inputs = gather(arguments.run, config, arguments.baseline, arguments.baseline_mc, arguments.layout)
+        inputs = gather(arguments.run, config, arguments.baseline, arguments.baseline_mc, arguments.layout,
+                        arguments.extracted)
         inputs.source = f" ({arguments.source})" if arguments.source else ""
         written = render(inputs, arguments.output)
     except MeasureError as error:
