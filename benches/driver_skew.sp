@@ -51,7 +51,9 @@ xdrivers vdda 0 clk
 * STIMULUS
 * The clock falls at 20, 40, 60, 80 and 100 ns, and the codes reach the buffers 15 ns before a falling
 * edge: 0 until 45 ns, 255, 127 from 65 ns and 128 from 85 ns. Edges at 20 and 40 ns write code 0 into
-* every latch, and the changes at 60 ns (0 to 255) and 100 ns (127 to 128) are measured.
+* every latch, and the changes at 60 ns (0 to 255) and 100 ns (127 to 128) are measured. The masters
+* take each new code at the rising edges at 50, 70 and 90 ns while the slaves hold the last one, so the
+* switch gates of those cells show what the master's change couples into a held pair.
 xbufclk clk clksource vddd 0 sg13g2_buf_4
 vclock clksource 0 pulse(0 {vddd} 10n {edge} {edge} {period/2-edge} {period})
 xbufth0 th0 th0_in vddd 0 sg13g2_buf_1

@@ -2,6 +2,7 @@
 """Draws the 19 latch drivers and the clock buffer and writes build/gds/thinstep_drivers.gds."""
 
 import argparse
+import math
 import sys
 import time
 from dataclasses import dataclass, field
@@ -15,7 +16,7 @@ if __name__ == "__main__":
 from layout import primitives  # noqa: E402
 from layout.array import SITE_W, exit_x  # noqa: E402
 from layout.primitives import (  # noqa: E402
-    ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, VIA, VIA1, VIA2, box,
+    ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, VIA, VIA1, VIA2, VIA3, box,
 )
 
 TARGET = ROOT / "build" / "gds" / "thinstep_drivers.gds"
@@ -29,68 +30,93 @@ HALF = SITE_W / 2
 # Inside a driver, Metal2 runs vertically and Metal3 horizontally. Every net that joins two device rows
 # has its own Metal2 column; a terminal reaches its column through a Metal2 stub and a Metal3 jumper at
 # one of the levels beside its row. Gates reach the levels on their bar's side and diffusions those on
-# the other side, where the rail is. The clock spines run through every cell between the clocked NMOS
-# row and the clocked PMOS row, whose bars face them, so a clocked gate needs only a stub.
+# the other side, where the rail is. Each section has its own pair of clock spines between its clocked
+# NMOS row and its clocked PMOS row, whose bars face them, so a clocked gate needs only a stub.
 WIRE = 0.2
 PITCH = 0.41                             # closest Metal2 centres: width and space
 END = 0.145                              # wire past a via centre: half a via and the 0.05 um endcap
 LEVEL = 0.45                             # jumper pitch within a group
 GROUP = 0.5                              # between the groups of two rows, so their stubs never meet
+SECTION = 0.9                            # between the master's last group and the slave's first
 RAIL = 0.3
 SPINE_GAP = 1.5                          # clock and clockb switch together in opposite directions
 SPINE_CLEAR = 1.0                        # spine to the nearest jumper level
-SPINES = ("clockb", "clock")             # lower and upper spine
-# slave and slaveb switch together in opposite directions, so masterb, which holds while they switch,
-# runs between them.
+SLAVE_CLEAR = 1.45                       # the same beside the slave's held gate jumpers
+SPINES = ("clockb", "clock")             # lower and upper spine of each pair
+
+# The slave holds pulln, pullp, swp and swn through the master's changes, on weak keepers for the high
+# side, so their columns sit outside a vss shield, away from every net that switches meanwhile. The
+# p half mirrors the n half about the cell's centre, so the two gates of a pair see the same wiring,
+# except that pullp keeps further from its shield than pulln and carries about 1 fF less. A falling
+# cell's pullp sinks into mastercopy, whose pull-down weakens while masterb sags charging pulln, so
+# with equal loads on both the falling cells cross late (15 ps at typ with 10 fF on each).
 COLUMNS = {
-    "d": -4.2, "clockb": -3.75, "clock": -3.3, "master": -2.85, "swp": -2.4,
-    "swn": 2.4, "slave": 2.85, "masterb": 3.3, "slaveb": 3.75,
+    "master": -3.69, "pullp": -3.865, "mastercopy": -2.87, "swp": -2.46,
+    "swn": 2.46, "masterb": 2.87, "pulln": 3.71, "d": 3.69,
 }
-FEEDS = ("clockb", "clock")              # columns drawn in the middle cell only, from the buffer
-SPINE_REACH = 2.0                        # spine past the outer cells' centres, beyond their last stub
+# vss columns between the switching columns and the held ones over the slave, and between the master's
+# inputs and its outputs over the master, where th switches first and would kick masterb the wrong way
+# before the slave's NMOS pass has closed. One more runs along each cell edge beside the held columns.
+SHIELDS = (-3.28, 3.28)
+EDGE_SHIELD = -HALF
+# The middle cell's buffer reaches both spine pairs on Metal4 at the cell's edges, clear of every
+# held jumper, so no Metal2 slot is given up for it.
+FEEDS = {"clockb": -HALF, "clock": HALF}
+SPINE_REACH = 2.5                        # spine past the outer cells' centres, beyond their last stub
 SUPPLIES = {"nmos": "vss", "pmos": "vdda"}
-INNER = ("mfoot", "sfoot", "pstack", "nstack")
+INNER = ("masterfoot", "swpstack", "swnstack")
 CHAIN_GAP = 0.6                          # diffusion centres of two chains in a row, 0.3 um of Activ apart
 
 # DEVICE ROWS
 # A chain lists diffusion nets and, between them, gates as (width, length, gate net); neighbours share
 # their diffusion, which only works for widths that get the same contacts. Two chains whose facing
-# diffusions carry one net are joined in Metal1. A flipped row has its bars below and its rail above.
-# Levels number the jumpers below and above a row from the row outwards. No clock stub may run beside
-# a clockb stub between the spines.
+# diffusions carry one net are joined in Metal1, and the inner of the two takes the stub, away from the
+# pass gate's other side. A flipped row has its bars below and its rail above. Levels number the
+# jumpers below and above a row from the row outwards. A net with no column (slavefoot) is joined by
+# its jumper alone. No clock stub may run beside a clockb stub between the spines.
 ROWS = [
+    # MASTER
     dict(kind="nmos",
-         chains=[["masterb", (0.4, 0.13, "master"), "vss", (0.4, 0.13, "slaveb"), "slave"]],
-         below={"slave": 0, "masterb": 1},
-         above={"master": 0, "slaveb": 0}),
-    dict(kind="nmos", gap=0.51,
-         chains=[["d", (0.3, 0.13, "clock"), "master", (0.15, 0.13, "masterb"), "mfoot",
-                  (0.15, 0.13, "clockb"), "vss", (0.15, 0.13, "clock"), "sfoot", (0.15, 0.13, "slave"),
-                  "slaveb"],
-                 ["slaveb", (0.4, 0.13, "clockb"), "masterb"]],
-         below={"master": 0, "masterb": 0, "d": 1, "slaveb": 1},
-         above={"masterb": 0, "slave": 1}),
-    "spines",
+         chains=[["mastercopy", (0.4, 0.13, "masterb"), "vss", (0.4, 0.13, "master"), "masterb"],
+                 ["vss", (0.15, 0.13, "clockb"), "masterfoot", (0.15, 0.13, "masterb"), "master",
+                  (0.3, 0.13, "clock"), "d"]],
+         below={"mastercopy": 0, "masterb": 0, "master": 1, "d": 1},
+         above={"masterb": 0, "master": 1}),
+    dict(spines=SPINE_CLEAR),
     dict(kind="pmos", flip=True,
-         chains=[["d", (0.45, 0.13, "clockb"), "master"],
+         chains=[["mastercopy", (0.8, 0.18, "masterb"), "vdda"],
                  ["vdda", (1.0, 0.18, "master"), "masterb"],
-                 ["masterb", (0.8, 0.13, "clock"), "slaveb"]],
-         below={"master": 0},
-         above={"master": 0, "slaveb": 0, "d": 1, "masterb": 1}),
+                 ["vdda", (0.15, 1.0, "masterb"), "master"],
+                 ["master", (0.45, 0.13, "clockb"), "d"]],
+         below={"masterb": 0, "master": 1},
+         above={"mastercopy": 0, "masterb": 0, "master": 1, "d": 1}),
+
+    # SLAVE
+    # Switching jumpers keep to the levels that face the master and held ones to those that face the
+    # output stage, with an empty level between where the two would overlap.
+    dict(kind="nmos", gap=0.51, space=SECTION,
+         chains=[["mastercopy", (0.4, 0.13, "clockb"), "pullp"],
+                 ["pullp", (0.15, 0.13, "pulln"), "slavefoot", (0.15, 0.13, "clock"), "vss",
+                  (0.15, 0.13, "clock"), "slavefoot", (0.15, 0.13, "pullp"), "pulln"],
+                 ["pulln", (0.4, 0.13, "clockb"), "masterb"]],
+         below={"pullp": 0, "pulln": 0, "slavefoot": 1, "mastercopy": 2, "masterb": 2},
+         above={"pullp": 0, "pulln": 1}),
+    dict(spines=SLAVE_CLEAR),
+    dict(kind="pmos", flip=True, gap=0.51,
+         chains=[["mastercopy", (0.8, 0.13, "clock"), "pullp"],
+                 ["pullp", (0.15, 1.0, "pulln"), "vdda", (0.15, 1.0, "pullp"), "pulln"],
+                 ["pulln", (0.8, 0.13, "clock"), "masterb"]],
+         below={"pulln": 0, "pullp": 1},
+         above={"mastercopy": 0, "masterb": 0, "pullp": 2, "pulln": 2}),
     dict(kind="pmos", flip=True,
-         chains=[["master", (0.15, 1.0, "masterb"), "vdda", (0.15, 1.0, "slave"), "slaveb"]],
-         below={"masterb": 0, "slave": 1},
-         above={"master": 0, "slaveb": 0}),
-    dict(kind="pmos", flip=True,
-         chains=[["swp", (1.0, 0.18, "slave"), "vdda", (1.0, 0.18, "slaveb"), "swn"],
-                 ["vdda", (0.8, 0.18, "slaveb"), "slave"]],
-         below={"slave": 0, "slaveb": 1},
-         above={"swp": 0, "swn": 0, "slave": 1}),
+         chains=[["swp", (1.0, 0.18, "pullp"), "vdda", (1.0, 0.18, "pulln"), "swn"]],
+         below={"pullp": 0, "pulln": 0},
+         above={"swp": 0, "swn": 0}),
     dict(kind="nmos",
-         chains=[["swp", (0.6, 0.13, "swn"), "pstack", (0.6, 0.13, "slave"), "vss", (0.6, 0.13, "slaveb"),
-                  "nstack", (0.6, 0.13, "swp"), "swn"]],
+         chains=[["swp", (0.6, 0.13, "swn"), "swpstack", (0.6, 0.13, "pullp"), "vss", (0.6, 0.13, "pulln"),
+                  "swnstack", (0.6, 0.13, "swp"), "swn"]],
          below={"swp": 0, "swn": 0},
-         above={"swp": 0, "swn": 1, "slave": 2, "slaveb": 3}),
+         above={"pullp": 0, "pulln": 0, "swn": 2, "swp": 3}),
 ]
 
 # LOAD MATCHING
@@ -101,14 +127,14 @@ DUMMY_EDGE = 4.1                         # outer Activ end from the cell's centr
 DUMMY_GAP = 0.35                         # Activ clear of the gate contact, each side of the column
 
 # CLOCK BUFFER
-# Three inverters side by side under the middle cell, clockb's on the left beside the spine feeds,
-# then clock's, then the input inverter with the clk pin: (output, input, NMOS (w, l, fingers), PMOS).
+# Three inverters side by side under the middle cell, clockb's on the left, then clock's, then the input
+# inverter with the clk pin: (output, input, NMOS (w, l, fingers), PMOS). Fewer, wider fingers than the
+# schematic's keep the buffer inside the d and feed columns; LVS compares the summed widths.
 INVERTERS = [
-    ("clockb", "clock", (0.74, 0.13, 3), (1.12, 0.13, 3)),
-    ("clock", "clockin", (0.74, 0.13, 6), (1.33, 0.18, 6)),
+    ("clockb", "clock", (1.11, 0.13, 2), (1.68, 0.13, 2)),
+    ("clock", "clockin", (1.11, 0.13, 4), (2.0, 0.18, 4)),
     ("clockin", "clk", (0.74, 0.13, 2), (1.12, 0.13, 2)),
 ]
-BUFFER_X = -2.5                          # first diffusion of the buffer, from the middle cell's centre
 
 
 def snap(value):
@@ -167,17 +193,18 @@ class Band:
 
 
 def bands(start):
-    """Stacks the rows and the spines from start upwards; returns the spine heights, the bands and the top."""
-    spines, found, top = {}, [], start - GROUP
+    """Stacks the rows and the spine pairs from start upwards; returns the pairs, the bands and the top."""
+    pairs, found, top = [], [], start - GROUP
     for row in ROWS:
-        if row == "spines":
-            spines = {SPINES[0]: snap(top + SPINE_CLEAR), SPINES[1]: snap(top + SPINE_CLEAR + SPINE_GAP)}
-            top = spines[SPINES[1]] + SPINE_CLEAR - GROUP
+        if "spines" in row:
+            clear = row["spines"]
+            pairs.append({SPINES[0]: snap(top + clear), SPINES[1]: snap(top + clear + SPINE_GAP)})
+            top = pairs[-1][SPINES[1]] + clear - GROUP
             continue
         widths = [width for chain in row["chains"] for width, _, _ in parse(chain)[1]]
         clear = max(clearance(width)[0] for width in widths)
         to_rail = max(clearance(width)[1] for width in widths)
-        below = group(row["below"], "below", top + GROUP)
+        below = group(row["below"], "below", top + row.get("space", GROUP))
         nearest = below[0] if below else top
         if row.get("flip"):
             bar = nearest + LEVEL
@@ -190,7 +217,7 @@ def bands(start):
             above = group(row["above"], "above", middle + clear + 0.17 + LEVEL)
         found.append(Band(rail, middle, below, above))
         top = above[-1] if above else rail + RAIL
-    return spines, found, top
+    return pairs, found, top
 
 
 # DRAWING HELPERS
@@ -232,6 +259,12 @@ class Lines:
         self.spans[net] = (min(low, old[0]), max(high, old[1])) if old else (low, high)
 
     def draw(self, drawing, y, where):
+        # A short jumper grows at both ends to the Metal3 minimum area, rounded outwards to the grid.
+        least = primitives.PAD[METAL3] ** 2 / WIRE
+        for net, (x1, x2) in self.spans.items():
+            grow = max(0.0, least - (x2 - x1)) / 2
+            if grow:
+                self.spans[net] = (math.floor((x1 - grow) / 0.005) * 0.005, math.ceil((x2 + grow) / 0.005) * 0.005)
         spans = sorted(self.spans.items(), key=lambda item: item[1])
         for (net, (x1, x2)), (other, (x3, _)) in zip(spans, spans[1:]):
             if x3 - x2 < 0.21:
@@ -241,76 +274,98 @@ class Lines:
 
 
 # DRIVER CELL
-def draw_driver(drawing, x0, spines, rows, dummies):
+def terminals(row):
+    """Diffusions of a row that need a stub, as (net, x), and the Metal1 joins as (x1, x2).
+
+    Of two joined diffusions the one nearer the cell's centre takes the stub.
+    """
+    supply = SUPPLIES[row["kind"]]
+    found, joins, last = [], [], (None, None)
+    for nets, _, xs in row_layout(row):
+        for index, (net, x) in enumerate(zip(nets, xs)):
+            if index == 0 and net == last[0]:
+                joins.append((last[1], x))
+                if net != supply and abs(x) < abs(last[1]):
+                    found[-1] = (net, x)
+                continue
+            if net != supply and net not in INNER:
+                found.append((net, x))
+        last = (nets[-1], xs[-1])
+    return found, joins
+
+
+def draw_driver(drawing, x0, pairs, rows, dummies):
     """One driver centred on x0 with dummies as (fingers, dummy row heights) or None.
 
     Returns the heights of the vias on every column.
     """
     reach = {net: [] for net in COLUMNS}
     clocked = []
-    devices = [row for row in ROWS if row != "spines"]
+    devices = [row for row in ROWS if "spines" not in row]
     for index, (row, band) in enumerate(zip(devices, rows)):
         pmos, flip = row["kind"] == "pmos", row.get("flip", False)
         supply = SUPPLIES[row["kind"]]
         gate_side, diffusion_side = ("below", "above") if flip else ("above", "below")
         lines = {side: [Lines() for _ in getattr(band, side)] for side in ("below", "above")}
-        last = (None, None)
         for nets, gates, xs in row_layout(row):
             bars = chain(drawing, x0 + xs[0], band.middle, gates, pmos, "bottom" if flip else "top")
-
-            # DIFFUSIONS
-            for index_net, (net, x) in enumerate(zip(nets, xs)):
-                if index_net == 0 and net == last[0]:
-                    drawing.add(METAL1, box(x0 + last[1], band.middle - 0.13, x0 + x, band.middle + 0.13))
-                elif net == supply:
+            for net, x in zip(nets, xs):
+                if net == supply:
                     vline(drawing, METAL1, x0 + x, band.middle, band.rail + RAIL / 2, 0.26)
-                elif net not in INNER:
-                    level = row[diffusion_side][net]
-                    stub(drawing, x0 + x, band.middle, getattr(band, diffusion_side)[level])
-                    lines[diffusion_side][level].add(net, x0 + x, x0 + COLUMNS[net])
-            last = (nets[-1], xs[-1])
 
             # GATES
             for (x1, x2, y), (_, _, net) in zip(bars, gates):
                 x = snap((x1 + x2) / 2)
-                if net in spines:
+                if net in SPINES:
                     clocked.append((net, x, y))
                     continue
                 level = row[gate_side][net]
                 stub(drawing, x, y, getattr(band, gate_side)[level])
-                lines[gate_side][level].add(net, x, x0 + COLUMNS[net])
+                lines[gate_side][level].add(net, x, *([x0 + COLUMNS[net]] if net in COLUMNS else []))
+
+        # DIFFUSIONS
+        found, joins = terminals(row)
+        for x1, x2 in joins:
+            drawing.add(METAL1, box(x0 + x1, band.middle - 0.13, x0 + x2, band.middle + 0.13))
+        for net, x in found:
+            level = row[diffusion_side][net]
+            stub(drawing, x0 + x, band.middle, getattr(band, diffusion_side)[level])
+            lines[diffusion_side][level].add(net, x0 + x, *([x0 + COLUMNS[net]] if net in COLUMNS else []))
 
         for side in ("below", "above"):
             for lines_at, y in zip(lines[side], getattr(band, side)):
                 lines_at.draw(drawing, y, f"row {index + 1} {side}")
                 for net in lines_at.spans:
-                    drawing.cut(VIA2, x0 + COLUMNS[net], y, VIA)
-                    reach[net].append(y)
+                    if net in COLUMNS:
+                        drawing.cut(VIA2, x0 + COLUMNS[net], y, VIA)
+                        reach[net].append(y)
 
-    draw_clocked(drawing, clocked, spines)
+    draw_clocked(drawing, clocked, pairs)
     if dummies:
         draw_dummies(drawing, x0, *dummies)
     return reach
 
 
-def draw_clocked(drawing, clocked, spines):
-    """Stubs from the clocked gates to their spines; stubs of one net that pass close are joined at the spine."""
-    for index, (net, x, y) in enumerate(clocked):
-        span = sorted((y, spines[net]))
-        for other, x_other, y_other in clocked[index + 1:]:
-            other_span = sorted((y_other, spines[other]))
+def draw_clocked(drawing, clocked, pairs):
+    """Stubs from the clocked gates to the nearer spine pair; stubs of one net that pass close are joined
+    at the spine."""
+    targets = [min((pair[net] for pair in pairs), key=lambda spine: abs(spine - y)) for net, _, y in clocked]
+    for index, ((net, x, y), spine) in enumerate(zip(clocked, targets)):
+        span = sorted((y, spine))
+        for (other, x_other, y_other), spine_other in zip(clocked[index + 1:], targets[index + 1:]):
+            other_span = sorted((y_other, spine_other))
             if abs(x - x_other) < PITCH and span[0] - END < other_span[1] + END and other_span[0] - END < span[1] + END:
-                if other != net:
+                if other != net or spine_other != spine:
                     raise ValueError(f"{net} and {other} stubs run side by side at x = {x:.3f}")
-                drawing.add(METAL2, box(min(x, x_other) - WIRE / 2, spines[net] - END,
-                                        max(x, x_other) + WIRE / 2, spines[net] + END))
+                drawing.add(METAL2, box(min(x, x_other) - WIRE / 2, spine - END,
+                                        max(x, x_other) + WIRE / 2, spine + END))
         drawing.cut(VIA1, x, y, VIA)
         vline(drawing, METAL2, x, span[0] - END, span[1] + END)
     placed = []
-    for net, x, _ in clocked:
-        if all(abs(x - x_other) >= PITCH for net_other, x_other in placed if net_other == net):
-            drawing.cut(VIA2, x, spines[net], VIA)
-            placed.append((net, x))
+    for (net, x, _), spine in zip(clocked, targets):
+        if all(abs(x - x_other) >= PITCH for spine_other, x_other in placed if spine_other == spine):
+            drawing.cut(VIA2, x, spine, VIA)
+            placed.append((spine, x))
 
 
 def dummy_rows(top):
@@ -325,27 +380,23 @@ def dummy_finger(drawing, x1, x2, y, column, line):
     """One dummy NMOS of the binary cells' load match, drain and source on vdda.
 
     The gate runs along x at y from x1 to x2, split at the column into two segments of Activ so that
-    its contact sits between them. Each diffusion strip reaches the vdda line at line, the far strip
-    through a Metal1 link at each segment's outer end. One long finger adds far less poly beside the
-    switch gate than the schematic's 0.5 um fingers would, and LVS compares the summed width.
+    its contact sits between them. Each segment's two diffusion strips are contacted only at its outer
+    end, where one Metal1 bar takes both to the vdda line, so no Metal1 runs along the gate. One long
+    finger adds far less poly beside the switch gate than the schematic's 0.5 um fingers would, and LVS
+    compares the summed width.
     """
     half = DUMMY_L / 2
     reach = half + primitives.CONTACT_GATE + primitives.CONTACT + primitives.CONTACT_ENCLOSURE
     strip = half + primitives.CONTACT_GATE + primitives.CONTACT / 2
     toward = 1 if line > y else -1
+    inset = primitives.CONTACT_ENCLOSURE + primitives.CONTACT / 2
     segments = [(x1, column - DUMMY_GAP), (column + DUMMY_GAP, x2)]
     for left, right in segments:
         drawing.add(ACTIV, box(left, y - reach, right, y + reach))
+        x = left + inset if right < column else right - inset
         for side in (-1, 1):
-            for x in primitives.cuts_along(left, right, primitives.CONTACT, primitives.CONTACT_SPACE,
-                                           primitives.CONTACT_ENCLOSURE):
-                drawing.cut(CONT, x, y + side * strip, primitives.CONTACT)
-            near = y + side * strip
-            drawing.add(METAL1, box(left, near - 0.13, right, near + 0.13))
-        drawing.add(METAL1, box(left, y + toward * (strip - 0.13), right, line + (RAIL if toward < 0 else 0)))
-        outer = left if right < column else right
-        drawing.add(METAL1, box(outer - 0.13, y - toward * (strip + 0.13), outer + 0.13,
-                                line + (RAIL if toward < 0 else 0)))
+            drawing.cut(CONT, x, y + side * strip, primitives.CONTACT)
+        drawing.add(METAL1, box(x - 0.13, y - toward * (strip + 0.13), x + 0.13, line + (RAIL if toward < 0 else 0)))
     drawing.add(GATPOLY, box(x1 - primitives.ENDCAP, y - half, x2 + primitives.ENDCAP, y + half))
     drawing.add(GATPOLY, box(column - 0.15, y - 0.15, column + 0.15, y + 0.15))
     drawing.cut(CONT, column, y, primitives.CONTACT)
@@ -362,13 +413,20 @@ def draw_dummies(drawing, x0, fingers, heights):
 
 
 # CLOCK BUFFER
+def buffer_width():
+    """Span of the buffer's diffusion centres."""
+    spans = [max(fingers * pitch(width, length) for width, length, fingers in (n, p)) for _, _, n, p in INVERTERS]
+    return sum(spans) + CHAIN_GAP * (len(spans) - 1)
+
+
 def draw_buffer(drawing, x0, bottom):
-    """The clock buffer from BUFFER_X right of x0 over a vss rail at bottom.
+    """The clock buffer centred on x0 over a vss rail at bottom.
 
     Returns the top of its vdda rail, its two rail heights, the x of the clk input and the lowest
     level of each output, where the middle cell's clock columns start.
     """
-    n_clear, n_rail = clearance(0.74)
+    n_clear = max(clearance(n[0])[0] for _, _, n, _ in INVERTERS)
+    n_rail = max(clearance(n[0])[1] for _, _, n, _ in INVERTERS)
     n_middle = snap(bottom + RAIL + n_rail)
     n_bar = n_middle + n_clear + 0.17
 
@@ -383,7 +441,8 @@ def draw_buffer(drawing, x0, bottom):
     p_middle = snap(p_bar + 0.17 + max(clearance(p[0])[0] for _, _, _, p in INVERTERS))
     p_rail = snap(p_middle + max(clearance(p[0])[1] for _, _, _, p in INVERTERS))
 
-    x = x0 + BUFFER_X
+    first = snap(x0 - buffer_width() / 2)
+    x = first
     spans = {key: [] for key in levels}
     links = {}
     for output, source, (nw, nl, nf), (pw, pl, pf) in INVERTERS:
@@ -425,15 +484,15 @@ def draw_buffer(drawing, x0, bottom):
     drawing.cut(VIA1, clk_x, clk_y, VIA)
 
     # OUTPUT LINES
-    feeds = {net: x0 + COLUMNS[net] for net in ("clock", "clockb")}
+    feeds = {net: x0 + x for net, x in FEEDS.items()}
     for (net, kind), xs in spans.items():
         if net in feeds:
             xs.append(feeds[net])
-            drawing.cut(VIA2, feeds[net], levels[(net, kind)], VIA)
+            drawing.cut(VIA3, feeds[net], levels[(net, kind)], VIA)
         hline(drawing, METAL3, levels[(net, kind)], min(xs) - END, max(xs) + END)
 
     # WELL
-    drawing.add(NWELL, box(x0 + BUFFER_X - 0.6, p_bar - 0.3, x - CHAIN_GAP + 0.6, p_rail + RAIL))
+    drawing.add(NWELL, box(first - 0.6, p_bar - 0.3, x - CHAIN_GAP + 0.6, p_rail + RAIL))
     starts = {net: levels[(net, "nmos")] for net in feeds}
     return p_rail + RAIL, (bottom, p_rail), clk_x, starts
 
@@ -448,8 +507,8 @@ def draw():
     drawing = primitives.Drawing(TOP)
     centres = [exit_x(k) for k in range(CELLS)]
     left, right = centres[0] - HALF, centres[-1] + HALF
-    strap = {"vss": (left - 1.0, right + 1.0), "vdda": (left - 0.45, right + 0.45)}
-    ends = {"vss": (left - 1.25, right + 1.25), "vdda": (left - 0.7, right + 0.7)}
+    strap = {"vss": (left - 1.15, right + 1.15), "vdda": (left - 0.6, right + 0.6)}
+    ends = {"vss": (left - 1.4, right + 1.4), "vdda": (left - 0.85, right + 0.85)}
 
     # CLOCK BUFFER
     middle = centres[MIDDLE_CELL]
@@ -459,13 +518,13 @@ def draw():
     supplies = {"vss": [buffer_rails[0]], "vdda": [buffer_rails[1]]}
 
     # DRIVERS
-    spines, rows, top = bands(snap(buffer_top + 0.5))
+    pairs, rows, top = bands(snap(buffer_top + 0.5))
     heights = dummy_rows(top)
     reach = []
     for k, x0 in enumerate(centres):
         dummies = (DUMMY_FINGERS[k], heights) if k in DUMMY_FINGERS else None
-        reach.append(draw_driver(drawing, x0, spines, rows, dummies))
-    devices = [row for row in ROWS if row != "spines"]
+        reach.append(draw_driver(drawing, x0, pairs, rows, dummies))
+    devices = [row for row in ROWS if "spines" not in row]
     for row, band in zip(devices, rows):
         rail(drawing, band.rail, *ends[SUPPLIES[row["kind"]]], nwell=row["kind"] == "pmos")
         supplies[SUPPLIES[row["kind"]]].append(band.rail)
@@ -474,17 +533,22 @@ def draw():
     supplies["vdda"].append(line)
     block_top = snap(high + 1.4)
 
-    # Well over the PMOS rows, which are flipped, across the block
-    wells = [band for row, band in zip(devices, rows) if row["kind"] == "pmos"]
-    drawing.add(NWELL, box(ends["vdda"][0], wells[0].middle - 1.0, ends["vdda"][1], wells[-1].rail + RAIL + 0.3))
+    # WELLS
+    # One well across the block over each run of PMOS rows, which are flipped
+    runs, run = [], []
+    for row in ROWS:
+        if "spines" not in row and row["kind"] == "pmos":
+            run.append(rows[devices.index(row)])
+        elif run:
+            runs.append(run)
+            run = []
+    runs += [run] if run else []
+    for run in runs:
+        drawing.add(NWELL, box(ends["vdda"][0], run[0].middle - 1.0, ends["vdda"][1], run[-1].rail + RAIL + 0.3))
 
     # COLUMNS AND PINS
     for k, (x0, spans) in enumerate(zip(centres, reach)):
         for net, ys in spans.items():
-            if net in FEEDS:
-                if k != MIDDLE_CELL:
-                    continue
-                ys = [feeds[net], spines[net]]
             if not ys:
                 raise ValueError(f"cell {k} has no terminal on column {net}")
             low_y, high_y = min(ys) - END, max(ys) + END
@@ -498,13 +562,27 @@ def draw():
         for net in ("swp", "swn"):
             x = x0 + COLUMNS[net]
             drawing.label(METAL2, f"{net}{k}", box(x - WIRE / 2, block_top - 0.5, x + WIRE / 2, block_top))
+
+        # SHIELDS
+        low_y = min(y for ys in spans.values() for y in ys) - END
+        high_y = max(spans["pullp"] + spans["pulln"]) + END
+        edges = [EDGE_SHIELD] + ([-EDGE_SHIELD] if k == CELLS - 1 else [])
+        for x in list(SHIELDS) + edges:
+            vline(drawing, METAL2, x0 + x, low_y, high_y)
+            for y in supplies["vss"]:
+                if low_y < y and y + RAIL < high_y:
+                    drawing.cut(VIA1, x0 + x, y + RAIL / 2, VIA)
     drawing.label(METAL2, "clk", box(clk_x - WIRE / 2, 0, clk_x + WIRE / 2, 0.5))
 
     # CLOCK SPINES
-    # Symmetric about the block's centre; the middle cell's feed columns join them there.
-    for net, y in spines.items():
-        hline(drawing, METAL3, y, centres[0] - SPINE_REACH, centres[-1] + SPINE_REACH)
-        drawing.cut(VIA2, middle + COLUMNS[net], y, VIA)
+    # Symmetric about the block's centre; the middle cell's feeds join them there.
+    for pair in pairs:
+        for net, y in pair.items():
+            hline(drawing, METAL3, y, centres[0] - SPINE_REACH, centres[-1] + SPINE_REACH)
+            drawing.cut(VIA3, middle + FEEDS[net], y, VIA)
+    for net, x in FEEDS.items():
+        ys = [feeds[net]] + [pair[net] for pair in pairs]
+        vline(drawing, METAL4, middle + x, min(ys) - END, max(ys) + END)
 
     # SUPPLY STRAPS
     for net, (x_left, x_right) in strap.items():

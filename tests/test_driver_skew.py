@@ -18,11 +18,12 @@ def ramps(crossing, rising):
     return (up, down) if rising else (down, up)
 
 
-def waveforms(crossings=None, skip=(), glitch=None):
+def waveforms(crossings=None, skip=(), glitch=None, bumps=()):
     """Switch gates that follow the deck's codes, each pair crossing DELAY after its edge unless told.
 
     crossings maps (edge, cell) to a crossing instant; skip lists (edge, cell) pairs that never switch;
-    glitch is a (cell, instant) where a holding pair swaps over and back.
+    glitch is a (cell, instant) where a holding pair swaps over and back; bumps lists (gate, instant,
+    height) triangles 0.2 ns wide added to a gate.
     """
     crossings = crossings or {}
     time = np.arange(40e-9, 105e-9 + STEP / 2, STEP)
@@ -46,6 +47,8 @@ def waveforms(crossings=None, skip=(), glitch=None):
         for name, wave in ((f"v(swn{k})", swn), (f"v(swp{k})", swp)):
             wave.sort()
             data[name] = np.interp(time, [t for t, _ in wave], [v for _, v in wave])
+    for gate, instant, height in bumps:
+        data[gate] = data[gate] + np.interp(time, [instant - 0.1e-9, instant, instant + 0.1e-9], [0, height, 0])
     return data
 
 
@@ -138,6 +141,55 @@ def test_holding_pairs_do_not_count(folder, capsys):
     found = figures(capsys)
     assert found["skew_0_255_ps"] == pytest.approx(0, abs=0.01)
     assert found["skew_127_128_ps"] == pytest.approx(0, abs=0.01)
+
+
+# HELD GATES
+def test_known_held_disturbance(folder, capsys):
+    # 127 to 128 changes the masters of cells 7 and 15 to 18 at 90 ns; swn16 dips 7 mV meanwhile.
+    write(folder, waveforms(bumps=[("v(swn16)", 90.4e-9, -7e-3)]))
+    assert driver_skew.main() == 0
+    assert figures(capsys)["held_disturbance_mv"] == pytest.approx(7.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(5e-3, 9e-3), (9e-3, 5e-3)])
+def test_held_disturbance_takes_the_larger_in_both_orders(folder, capsys, first, second):
+    # 0 to 255 changes every master at 50 ns, 255 to 127 those of cells 7 to 14 at 70 ns.
+    write(folder, waveforms(bumps=[("v(swp3)", 50.3e-9, first), ("v(swn11)", 70.3e-9, -second)]))
+    assert driver_skew.main() == 0
+    assert figures(capsys)["held_disturbance_mv"] == pytest.approx(max(first, second) * 1e3, abs=0.01)
+
+
+def test_held_disturbance_skips_cells_whose_master_holds(folder, capsys):
+    # Cell 2's master keeps its code at 90 ns, and the slaves open only after the falling edge at 100 ns.
+    write(folder, waveforms(bumps=[("v(swp2)", 90.4e-9, 20e-3), ("v(swn17)", 90.4e-9, 3e-3)]))
+    assert driver_skew.main() == 0
+    assert figures(capsys)["held_disturbance_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_held_gates_with_no_bump_read_zero(folder, capsys):
+    write(folder, waveforms())
+    assert driver_skew.main() == 0
+    assert figures(capsys)["held_disturbance_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_held_disturbance_needs_a_changing_master():
+    data = waveforms()
+    with pytest.raises(measure.MeasureError, match="change no master"):
+        driver_skew.held_disturbance(data, 90e-9, 128, 128)
+
+
+def test_record_that_starts_after_a_hold_fails():
+    # The record starts at 52 ns, after the rising edge at 50 ns.
+    data = {name: values[600:] for name, values in waveforms().items()}
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        driver_skew.held_disturbance(data, 50e-9, 0, 255)
+
+
+def test_held_gate_that_was_not_written_fails():
+    data = waveforms()
+    del data["v(swp16)"]
+    with pytest.raises(measure.MeasureError, match="swp16"):
+        driver_skew.held_disturbance(data, 90e-9, 127, 128)
 
 
 # FAILURES

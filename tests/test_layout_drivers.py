@@ -1,7 +1,6 @@
 import re
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from layout import drivers
@@ -59,27 +58,73 @@ def test_dummy_widths_follow_the_schematic():
 
 def test_jumpers_of_two_nets_may_not_overlap():
     lines = drivers.Lines()
-    lines.add("master", 0.0, -2.85)
-    lines.add("master", 1.0, -2.85)
-    lines.add("slave", 0.9, 2.85)
-    with pytest.raises(ValueError, match="master and slave"):
+    lines.add("pullp", 0.0, -3.69)
+    lines.add("pullp", 1.0, -3.69)
+    lines.add("pulln", 0.9, 3.69)
+    with pytest.raises(ValueError, match="pullp and pulln"):
         lines.draw(drivers.primitives.Drawing("probe"), 1.0, "probe")
 
 
 def test_jumpers_of_one_net_merge():
     lines = drivers.Lines()
-    lines.add("slaveb", 0.5, 3.75)
-    lines.add("slaveb", -1.0, 3.75)
-    assert lines.spans["slaveb"] == pytest.approx((-1.0 - drivers.END, 3.75 + drivers.END))
+    lines.add("pulln", 0.5, 3.69)
+    lines.add("pulln", -1.0, 3.69)
+    assert lines.spans["pulln"] == pytest.approx((-1.0 - drivers.END, 3.69 + drivers.END))
     probe = drivers.primitives.Drawing("probe")
     lines.draw(probe, 1.0, "probe")
     assert probe.region(drivers.METAL3).merged().count() == 1
 
 
-def test_no_clock_column_outside_the_middle_cell(drawing):
-    metal2 = drawing.region(drivers.METAL2)
-    for k in range(drivers.CELLS):
-        for net in drivers.FEEDS:
-            x = drivers.exit_x(k) + drivers.COLUMNS[net]
-            probe = db.Region(db.DBox(x - 0.05, 0, x + 0.05, 40).to_itype(drivers.primitives.DBU))
-            assert (metal2 & probe).is_empty() == (k != drivers.MIDDLE_CELL)
+def test_short_jumper_grows_to_the_metal3_area():
+    lines = drivers.Lines()
+    lines.add("mastercopy", -2.46, -2.87)
+    probe = drivers.primitives.Drawing("probe")
+    lines.draw(probe, 1.0, "probe")
+    assert probe.region(drivers.METAL3).area() * drivers.primitives.DBU ** 2 >= 0.144
+
+
+HELD = ("pullp", "pulln", "swp", "swn")
+
+
+def cell_spans():
+    """Heights that each column of one driver spans."""
+    pairs, rows, _ = drivers.bands(10.0)
+    reach = drivers.draw_driver(drivers.primitives.Drawing("probe"), 0.0, pairs, rows, None)
+    return {net: (min(ys), max(ys)) for net, ys in reach.items()}
+
+
+def test_a_shield_parts_every_held_column_from_the_switching_ones():
+    spans = cell_spans()
+    for held in HELD:
+        for net, (low, high) in spans.items():
+            if net in HELD or high < spans[held][0] or low > spans[held][1]:
+                continue
+            ends = sorted((drivers.COLUMNS[held], drivers.COLUMNS[net]))
+            assert any(ends[0] < shield < ends[1] for shield in drivers.SHIELDS), (held, net)
+
+
+def test_p_and_n_columns_mirror_each_other():
+    for p_net, n_net in (("swp", "swn"), ("mastercopy", "masterb")):
+        assert drivers.COLUMNS[p_net] == -drivers.COLUMNS[n_net]
+    assert sorted(drivers.SHIELDS) == sorted(-x for x in drivers.SHIELDS)
+
+
+def test_pullp_keeps_further_from_its_shield_than_pulln():
+    pullp, pulln = -drivers.COLUMNS["pullp"], drivers.COLUMNS["pulln"]
+    shield = max(drivers.SHIELDS)
+    assert shield + drivers.PITCH <= pulln < pullp <= drivers.HALF - drivers.PITCH
+
+
+def test_joined_diffusions_take_their_stub_inside():
+    row = dict(kind="nmos", gap=0.51,
+               chains=[["mastercopy", (0.4, 0.13, "clockb"), "pullp"], ["pullp", (0.15, 0.13, "pulln"), "vss"]])
+    found, joins = drivers.terminals(row)
+    [(x1, x2)] = joins
+    assert [net for net, _ in found] == ["mastercopy", "pullp"]
+    assert abs(dict(found)["pullp"]) == pytest.approx(min(abs(x1), abs(x2)))
+
+
+def test_clock_feeds_only_in_the_middle_cell(drawing):
+    metal4 = drawing.region(drivers.METAL4).bbox().to_dtype(drivers.primitives.DBU)
+    centre = drivers.exit_x(drivers.MIDDLE_CELL)
+    assert centre - drivers.HALF - 0.2 < metal4.left and metal4.right < centre + drivers.HALF + 0.2

@@ -18,6 +18,11 @@ LEAD = 15e-9
 SETTLED = 4.5e-9
 BEFORE = 0.2e-9
 
+# Rising edges of the clock source at which the masters take a new code while the slaves still hold the
+# last one, until the falling edge half a period later
+HOLDS = ((50e-9, 0, 255), (70e-9, 255, 127), (90e-9, 127, 128))
+HALF_PERIOD = 10e-9
+
 
 def bits(code):
     """The 19 driver inputs of a code: th[k] when code // 16 > k, then bn[3:0]."""
@@ -73,6 +78,27 @@ def change(data, edge, before, after, vdd):
     return np.array(instants), np.array(levels)
 
 
+def held_disturbance(data, edge, before, after):
+    """Largest excursion of the switch gates of the cells whose master changes at a rising edge.
+
+    Each gate is taken against its own level just before the edge, up to the falling edge that follows.
+    """
+    time = data["time"]
+    grid, _ = measure.window(time, time, edge - BEFORE, edge + HALF_PERIOD)
+    changing = np.flatnonzero(bits(before) != bits(after))
+    if not len(changing):
+        raise measure.MeasureError(f"codes {before} and {after} change no master")
+    worst = 0.0
+    for k in changing:
+        for side in ("swp", "swn"):
+            name = f"v({side}{k})"
+            if name not in data:
+                raise measure.MeasureError(f"{name} was not written")
+            gate = np.interp(grid, time, data[name])
+            worst = max(worst, float(np.max(np.abs(gate - gate[0]))))
+    return worst
+
+
 def main():
     try:
         data = measure.read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "driver_skew.dat")
@@ -88,6 +114,7 @@ def main():
             skews[name] = instants.max() - instants.min()
             levels.extend(shares)
             delays.extend(instants - edge)
+        disturbance = max(held_disturbance(data, edge, before, after) for edge, before, after in HOLDS)
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -96,6 +123,7 @@ def main():
     print(f"skew_ps = {max(skews.values()) * 1e12:.2f}")
     print(f"crossing_level_pct = {100 * np.mean(levels):.1f}")
     print(f"delay_ns = {np.mean(delays) * 1e9:.3f}")
+    print(f"held_disturbance_mv = {disturbance * 1e3:.2f}")
     return 0
 
 
