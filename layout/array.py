@@ -1,17 +1,13 @@
 #!/usr/bin/env python3
 """Draws the TST source array from the placement table and writes build/gds/thinstep_array.gds."""
 
-import argparse
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 if __name__ == "__main__":
     # The script's own folder would hide the standard array module.
     sys.path[0] = str(ROOT)
-
-import klayout.db as db  # noqa: E402
 
 from layout import primitives  # noqa: E402
 from layout.primitives import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, PSD, VIA1, VIA2, VIA, box  # noqa: E402
@@ -236,21 +232,7 @@ def draw(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--png", type=Path, help="also write a picture of the layout here")
-    arguments = parser.parse_args(argv)
-    start = time.process_time()
-    drawing = draw(array_netlist.read(PLACEMENT))
-    TARGET.parent.mkdir(parents=True, exist_ok=True)
-    drawing.write(TARGET)
-    bounds = drawing.top.dbbox()
-    print(f"wrote {TARGET.relative_to(ROOT)}: {bounds.width():.2f} x {bounds.height():.2f} um")
-
-    failed = primitives.report(primitives.measure(drawing))
-    if arguments.png:
-        primitives.picture(TARGET, arguments.png, 900, 420)
-    print(f"cpu_s = {time.process_time() - start:.1f}")
-    return 1 if failed else 0
+    return primitives.run(argv, __doc__, lambda: draw(array_netlist.read(PLACEMENT)), TARGET, (900, 420))
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-import argparse
 import os
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,18 +9,12 @@ if __name__ == "__main__":
 
 import klayout.db as db  # noqa: E402
 
-from layout import margins, primitives  # noqa: E402
-from layout.primitives import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD,  # noqa: E402
-                               VIA1, VIA2, VIA3, VIA, box)
+from layout import primitives  # noqa: E402
+from layout.primitives import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,  # noqa: E402
+                               TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, VIA, box)
 
 TARGET = ROOT / "build" / "gds" / "thinstep_bias.gds"
 TOP = "thinstep_bias"
-
-# LAYERS ABOVE THE SHARED TABLE
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
 
 # WIRING
 TRACK = 0.3                              # Metal2 tracks and Metal3 risers
@@ -745,33 +737,8 @@ def draw():
     return drawing
 
 
-def measure(drawing):
-    """The shared margins, with Metal5 (the capacitor's plate) measured here: the shared table stops at Metal4."""
-    found = []
-    for what, value, margin in primitives.measure(drawing):
-        if what.startswith("Metal5"):
-            wide, run, space = next((w, r, s) for name, w, r, s in margins.WIDE_SPACE
-                                    if name == "Metal5" and what.endswith(f"over {w:g} um, run over {r:g} um"))
-            value = margins.wide_space(drawing.region(METAL5), wide, run, reach=max(5.0, 2 * space))
-            margin = value - space
-        found.append((what, value, margin))
-    return found
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draws the bias mirror and writes build/gds/thinstep_bias.gds.")
-    parser.add_argument("--png", type=Path, help="also write a picture of the layout here")
-    arguments = parser.parse_args(argv)
-    start = time.process_time()
-    drawing = draw()
-    drawing.write(TARGET)
-    bounds = drawing.top.dbbox()
-    print(f"wrote {TARGET.relative_to(ROOT)}: {bounds.width():.2f} x {bounds.height():.2f} um")
-    failed = primitives.report(measure(drawing))
-    if arguments.png:
-        primitives.picture(TARGET, arguments.png, 700, 700)
-    print(f"cpu_s = {time.process_time() - start:.1f}")
-    return 1 if failed else 0
+    return primitives.run(argv, "Draws the bias mirror and writes build/gds/thinstep_bias.gds.", draw, TARGET, (700, 700))
 
 
 if __name__ == "__main__":

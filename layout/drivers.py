@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Draws the 19 latch drivers and the clock buffer and writes build/gds/thinstep_drivers.gds."""
 
-import argparse
 import math
 import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -596,21 +594,7 @@ def draw():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--png", type=Path, help="also write a picture of the layout here")
-    arguments = parser.parse_args(argv)
-    start = time.process_time()
-    drawing = draw()
-    TARGET.parent.mkdir(parents=True, exist_ok=True)
-    drawing.write(TARGET)
-    bounds = drawing.top.dbbox()
-    print(f"wrote {TARGET.relative_to(ROOT)}: {bounds.width():.2f} x {bounds.height():.2f} um")
-
-    failed = primitives.report(primitives.measure(drawing))
-    if arguments.png:
-        primitives.picture(TARGET, arguments.png, 1200, 300)
-    print(f"cpu_s = {time.process_time() - start:.1f}")
-    return 1 if failed else 0
+    return primitives.run(argv, __doc__, draw, TARGET, (1200, 300))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,16 @@
 """Layers, cuts, MOS finger rows, ties and the rule margins shared by the layout scripts."""
 
+import argparse
 import os
+import time
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
 from layout import margins
 
+ROOT = Path(__file__).resolve().parents[1]
 DBU = 0.001
 
 # LAYERS
@@ -23,10 +27,14 @@ METAL3 = (30, 0)
 NWELL = (31, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
 PIN, TEXT = 2, 25
-METALS = [METAL1, METAL2, METAL3, METAL4]
-VIAS = [VIA1, VIA2, VIA3]
-METAL_NAMES = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4}
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+VIAS = [VIA1, VIA2, VIA3, VIA4]
+METAL_NAMES = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5}
 
 # RULES
 CONTACT, CONTACT_SPACE = 0.16, 0.18
@@ -36,7 +44,7 @@ VIA, VIA_SPACE = 0.19, 0.22
 ENDCAP = 0.18                            # gate past the channel
 GATE_SPACE = 0.18
 NARROW = 0.30                            # least Activ width that holds a contact
-PAD = {METAL1: 0.31, METAL2: 0.38, METAL3: 0.38, METAL4: 0.38}   # square pads of the minimum areas
+PAD = {METAL1: 0.31, METAL2: 0.38, METAL3: 0.38, METAL4: 0.38, METAL5: 0.38}   # square pads of the minimum areas
 PSD_OVER = (0.18, 0.30)                  # pSD past P+ Activ, and past the gate along its width
 NWELL_OVER = 0.31                        # NWell past P+ Activ
 NTAP_INSIDE = 0.24                       # NWell past an N+ tie
@@ -236,3 +244,24 @@ def picture(gds, path, width, height):
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(path), width, height)
+
+
+# SCRIPT
+def run(argv, description, draw, target, size, picture_of=None, note=None):
+    """Draws a block, writes its GDS, prints its size, margins and CPU time; 1 when a margin is negative."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--png", type=Path, help="also write a picture of the layout here")
+    arguments = parser.parse_args(argv)
+    start = time.process_time()
+    drawing = draw()
+    drawing.write(target)
+    bounds = drawing.top.dbbox()
+    print(f"wrote {target.relative_to(ROOT)}: {bounds.width():.2f} x {bounds.height():.2f} um" + (note(bounds) if note else ""))
+    failed = report(measure(drawing))
+    if arguments.png:
+        if picture_of:
+            picture_of(target, arguments.png, bounds)
+        else:
+            picture(target, arguments.png, *size)
+    print(f"cpu_s = {time.process_time() - start:.1f}")
+    return 1 if failed else 0

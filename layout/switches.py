@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Draws the switch pairs and their rppd loads below the source array and writes build/gds/thinstep_switches.gds."""
 
-import argparse
 import os
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -226,21 +224,9 @@ def picture(gds, path, left, width=1600):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--png", type=Path, help="also write a picture of the layout here")
-    arguments = parser.parse_args(argv)
-    start = time.process_time()
-    drawing = draw()
-    drawing.write(TARGET)
-    bounds = drawing.top.dbbox()
-    print(f"wrote {TARGET.relative_to(ROOT)}: {bounds.width():.2f} x {bounds.height():.2f} um, "
-          f"x from {bounds.left:.2f} to {bounds.right:.2f} in the array's frame")
-
-    failed = primitives.report(primitives.measure(drawing))
-    if arguments.png:
-        picture(TARGET, arguments.png, bounds.left)
-    print(f"cpu_s = {time.process_time() - start:.1f}")
-    return 1 if failed else 0
+    return primitives.run(argv, __doc__, draw, TARGET, None,
+                          picture_of=lambda gds, path, bounds: picture(gds, path, bounds.left),
+                          note=lambda bounds: f", x from {bounds.left:.2f} to {bounds.right:.2f} in the array's frame")
 
 
 if __name__ == "__main__":
