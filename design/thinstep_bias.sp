@@ -64,7 +64,7 @@ xnand_n2 nand_mid running vss vss sg13_lv_nmos w=1u l=0.13u ; series pair, twice
 * BOOST
 * Current is set by the resistor, so the charge scales with vdda times the timer capacitor
 * and the resistor corner cancels against the timer resistor.
-xboost_switch boost_drain boost_n vdda vdda sg13_lv_pmos w=20u l=0.13u ; about 0.2 kOhm at slow_cold, small beside the resistor
-xboost_resistor boost_drain vbias vss rppd w=2u l=15.4u ; 2 kOhm, 0.54 mA peak at typical
+xboost_switch boost_drain boost_n vdda vdda sg13_lv_pmos w=20u l=0.18u ; about 0.28 kOhm at slow_cold; 0.18 um because ten 2 um fingers at 0.13 um leaked 55 nA more than one 20 um device at fast_hot in power-down
+xboost_resistor boost_drain vbias vss rppd w=2u l=14.8u ; 1.9 kOhm, shortened by the switch's extra 80 Ohm so the boost keeps its current
 
 .ends thinstep_bias

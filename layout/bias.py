@@ -299,8 +299,8 @@ def flatten(drawing):
 MIRROR_UNITS = 8                         # output units on each side of the input unit
 MAIN = (2.0, 0.3)                        # finger w, l: two fingers make one 4/0.3 unit
 CASCODE = (2.0, 0.2)
-BOOST = (2.0, 0.13, 10)                  # 20/0.13 as ten fingers
-BOOST_R = ("2u", "15.4u")
+BOOST = (2.0, 0.18, 10)                  # 20/0.18 as ten fingers
+BOOST_R = ("2u", "14.8u")
 CLAMP_GATE = (1.0, 0.13)
 CLAMP_VBIAS = (2.0, 0.13)
 STRAP_W = 1.23
