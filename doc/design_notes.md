@@ -206,6 +206,19 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Seen: the drawn drivers read 32.7, 8.3 and 35.1 ps of driver_skew at typ, slow_cold and fast_hot, against 20 ps, all of it in the 127-to-128 change, where some cells rise and others fall; the 0-to-255 change read 7.8 to 9.3 ps. The schematic alone read 32, 32 and 24 ps without wire loads and 11 to 13 ps with the 15 fF estimates.
 - Cause: the old slave raised swn from slaveb directly but swp through one more inverter, and balanced the two with the lag of clockb behind clock. That lag follows the clock wiring, by about 1.1 ps a fF at typ and 2.6 ps a fF at slow_cold, so no buffer size held all three corners with the drawn spines (twice the clock buffer gave 102, 125 and 74 ps).
 - Fix: a symmetric slave. Two pass gates copy masterb and a static copy of master into pulln and pullp, which drive the output stage directly, so whichever output rises waits for an NMOS pass on clockb. On the schematic with 66 and 59 fF on the spines the skew reads 1.97, 3.62 and 1.86 ps, against 51, 141 and 17 ps for the old slave with the same loads.
+- Seen next, on the drawn symmetric slave: falling cells 8 to 14 ps behind rising ones (21.9, 32.7 and 16.5 ps). With 10 fF on both pull nodes the schematic puts falling cells 15 ps late at typ, because a falling cell's pullp discharges into mastercopy while masterb sags charging pulln.
+- Fix: pullp placed to carry about 1 fF less wiring than pulln. The drawn block reads 12.3, 15.8 and 9.8 ps, all of it now in the spread of the binary cells (next note).
+- Left: the binary cells' dummy fingers were sized as the schematic's ng=15 device, which takes 7.64 fC of gate charge from 0 to 1.2 V against 10.8 fC for the same width drawn as fingers. With the schematic switches as the load (the driver_skew bench) the binary cells cross 10 to 15 ps late; with the drawn switches they cross 14 to 24 ps early at typ. Neither is a row; the dummies were not resized.
+
+## Drivers: feedthrough into the held switch gates
+- Seen: with the first drawn drivers the whole DAC's step bench read 0.85 LSB of feedthrough with the code held, against 0.14 to 0.16 LSB with the schematic drivers, so the held output left its 0.5 LSB band at each rising clock edge and settling read 50.7 ns at every corner against 12 ns.
+- Cause: the master changes at the rising edge whenever the next code differs, while the slave and the switch gates hold. In the extraction swn had 2.37 fF to the slave node, whose column ran beside it over the cell's height, and slave and slaveb had 3.4 to 4.6 fF to masterb. With the symmetric slave, masterb still had 3.3 fF to th and master 2.9 fF to mastercopy, and pulln dipped 51 mV (24 mV on the schematic) while clockb still held the NMOS pass open, which left 0.21 to 0.24 LSB.
+- Fix: the held nets (pulln, pullp, swp, swn) mirrored on either side of the cell behind vss shield columns that run through the master section too, and the master's columns next to its devices. The step bench on the drawn core reads 0.15, 0.15 and 0.14 LSB of feedthrough and 8.73, 10.77 and 7.22 ns of settling at typ, slow_cold and fast_hot, and the skew bench prints the held gates' disturbance, 1.1 to 1.6 mV.
+
+## Bias: drawn boost switch leaked in power-down
+- Seen: power-down current at fast_hot read 0.510 uA on the drawn core, over the 0.5 uA stretch that the schematic met (0.446 uA). The drawn bias alone added 0.056 uA; each other drawn block added less than 0.002 uA.
+- Cause: the boost switch, 20/0.13 um drawn as ten 2 um fingers, off in power-down with its drain on the clamped vbias. On the schematic, ten 2 um devices leaked 120 nA from the bias's supply against 65 nA for the single 20 um device, and two 10 um devices 110 nA; at 0.18 um fourteen 2 um fingers leaked 76 nA.
+- Fix: the switch at 20/0.18 um in the same ten fingers, and the boost resistor 0.6 um shorter for the extra 80 Ohm. Power-down reads 0.457 uA at fast_hot, and the bias bench 50.3, 40.0 and 32.1 ns to 0.2 % of the array current with no overshoot.
 
 ## Planted circuit faults on drawn blocks
 - Seen: with every block simulated from its extraction, a fault patched into a schematic alone left the extraction unmatched, and signoff gave its row no value.
