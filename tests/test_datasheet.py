@@ -385,6 +385,13 @@ def test_wiring_table_orders_nets_and_keeps_estimates():
     assert lines[-1].endswith("| 10 | 100 |")
 
 
+def test_wiring_table_shows_the_mirror_nodes():
+    wiring = {"thinstep_bias": {"bank1": 55.0, "bank2": 54.0, "bank3": 53.0, "vbias": 280.0, "gate": 16.0, "input": 19.0}}
+    nets = [line.split(" | ")[1] for line in datasheet.wiring_table(wiring, largest=2).splitlines()
+            if line.startswith("| thinstep")]
+    assert nets == ["vbias", "bank1", "input", "gate"]
+
+
 def test_net_capacitance_without_capacitors_fails(tmp_path):
     text(tmp_path / "cell.spice", ".subckt cell a b\n.ends\n")
     with pytest.raises(MeasureError):

@@ -540,6 +540,8 @@ def gather(run, config, baseline, baseline_mc, layout, extracted):
 ESTIMATES = {("thinstep_bias", "vbias"): 300, ("thinstep_switches", "outp"): 100, ("thinstep_switches", "outn"): 100,
              ("thinstep_drivers", "clock"): 15, ("thinstep_drivers", "clockb"): 15}
 SUPPLY_NETS = ("vss", "vdda")
+# Nets shown whatever their size: the mirror nodes that set the wake-up, and one driver's outputs
+SHOWN = {"thinstep_bias": ("input", "gate", "cascode"), "thinstep_drivers": ("swp0", "swn0")}
 
 
 def net_capacitance(path):
@@ -569,7 +571,9 @@ def wiring_table(wiring, largest=3):
     lines = []
     for block, totals in wiring.items():
         signals = sorted((net for net in totals if net not in SUPPLY_NETS), key=lambda net: -totals[net])
-        shown_nets = signals[:largest] + [net for (owner, net) in ESTIMATES if owner == block and net not in signals[:largest]]
+        shown_nets = signals[:largest]
+        shown_nets += [net for (owner, net) in ESTIMATES if owner == block and net not in shown_nets]
+        shown_nets += [net for net in SHOWN.get(block, ()) if net in totals and net not in shown_nets]
         for net in shown_nets:
             estimate = ESTIMATES.get((block, net))
             lines.append([block, net, number(totals.get(net, 0.0)), "" if estimate is None else number(estimate)])
