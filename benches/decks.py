@@ -214,10 +214,12 @@ def powerdown_flipped():
     lines = [line.replace("../design/", "../../design/").replace(".include include/", ".include ../../benches/include/")
              for line in lines]
     # The logic's outputs start low, so the normal run begins with every latch holding a low input.
+    # The drivers are simulated extracted, where a cell's inner net xd0/master is named xd0_master.
     forced = ["* FORCED LATCH STATES"]
     for k in range(CELLS):
-        node = f"xdut.xdrivers.xd{k}"
-        forced.append(f".ic v({node}.master)={{vdd}} v({node}.masterb)=0 v({node}.slave)={{vdd}} v({node}.slaveb)=0")
+        node = f"xdut.xdrivers.xd{k}_"
+        forced.append(f".ic v({node}master)={{vdd}} v({node}masterb)=0 v({node}mastercopy)={{vdd}}"
+                      f" v({node}pulln)=0 v({node}pullp)={{vdd}}")
         forced.append(f".ic v(xdut.swp{k})=0 v(xdut.swn{k})={{vdd}}")
     at = lines.index("* CONTROL")
     return lines[:at] + forced + [""] + lines[at:]
