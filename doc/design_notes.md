@@ -222,4 +222,6 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 
 ## Planted circuit faults on drawn blocks
 - Seen: with every block simulated from its extraction, a fault patched into a schematic alone left the extraction unmatched, and signoff gave its row no value.
-- Fix: each circuit fault changes the schematic and the drawn block alike, and its build step (`make extracted`) draws and extracts the copy again. The iref switch now takes its gate from pd instead of pdb, and cell 7's switch pair has its gates crossed; both pass DRC and LVS in their block configurations.
+- Fix: each circuit fault changes the schematic and the drawn block alike, and its build step (`make extracted`) draws and extracts the copy again. The iref switch now takes its gate from pd instead of pdb, and cell 7's outp switch has its source strap run on to tail8, as the schematic slip did before; both pass DRC and LVS in their block configurations.
+- Seen on the way: a first model fault, cell 7's switch pair with its gates crossed, took the transistor DNL to 36 LSB but left the model's SFDR at 58.6 to 59.0 dBc, so sfdr_nominal did not fail and signoff counted the fault as not caught. The model builds its transfer from the cells' currents and the code table, so it does not see a cell that steers the wrong way; model_agreement over the draws would. The source slip changes cell 7's current below code 128 and reads 40.61 dBc at typ.
+- Also: the flipped power-down case forced the old slave's nodes by name; it now forces master, masterb, mastercopy, pulln and pullp by their extracted names (xd0_master and so on), and reads 0.457 uA at fast_hot, as the normal run does.
