@@ -780,8 +780,12 @@ def gain_error(result, parameter, conditions):
     ideal = 255 * 1.25
     values = np.array(result.values())
     errors = 100 * (values / ideal - 1)
-    sigma = 100 * np.std(values, ddof=1) / np.mean(values) if len(values) > 1 else float("nan")
-    return [parameter, f"{conditions}; {len(values)} draws, sigma {number(sigma)} %", number(errors.min()), "",
+    corners = {}
+    for entry in result.entries:
+        corners.setdefault(entry.corner, []).append(entry.value)
+    sigmas = [100 * np.std(draws, ddof=1) / np.mean(draws) for draws in corners.values() if len(draws) > 1]
+    spread = f", sigma within a corner {number(max(sigmas))} % at most" if sigmas else ""
+    return [parameter, f"{conditions}; {len(values)} draws{spread}", number(errors.min()), "",
             number(errors.max()), "%", "", "as measured", f"{result.row.bench}, {views(result)}"]
 
 
