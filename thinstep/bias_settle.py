@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, post
 
 DATA = "bias_settle.dat"
 TOLERANCE = 0.002                        # 0.5 LSB of full scale
@@ -21,13 +21,7 @@ def release(time, pd):
     high, low = pd.max(), pd.min()
     if high <= 0 or high - low < 0.5 * high:
         raise measure.MeasureError("pd never swings between its levels")
-    half = (high + low) / 2
-    falls = np.flatnonzero((pd[:-1] >= half) & (pd[1:] < half))
-    if len(falls) == 0:
-        raise measure.MeasureError("pd never falls through half its level")
-    index = falls[-1]
-    fraction = (pd[index] - half) / (pd[index] - pd[index + 1])
-    return float(time[index] + fraction * (time[index + 1] - time[index]))
+    return post.release_instant(time, pd, (high + low) / 2)
 
 
 def final_value(time, current, window=FINAL_WINDOW):

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, post
+from .model import bits
 
-UNARY = 15
 CELLS = 19
 
 # Instants of the deck's stimulus: the clock source falls at each change, and the codes have reached
@@ -22,13 +22,6 @@ BEFORE = 0.2e-9
 # last one, until the falling edge half a period later
 HOLDS = ((50e-9, 0, 255), (70e-9, 255, 127), (90e-9, 127, 128))
 HALF_PERIOD = 10e-9
-
-
-def bits(code):
-    """The 19 driver inputs of a code: th[k] when code // 16 > k, then bn[3:0]."""
-    if not 0 <= code <= 255:
-        raise measure.MeasureError(f"code {code} is out of range")
-    return np.array([(code >> 4) > k for k in range(UNARY)] + [(code >> bit) & 1 for bit in range(4)], dtype=bool)
 
 
 def crossings(time, swp, swn):

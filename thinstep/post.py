@@ -170,15 +170,16 @@ def step():
 MIRROR_NODES = ["v(xdut.xbias.input)", "v(xdut.xbias.gate)", "v(xdut.xbias.cascode)"]
 
 
-def release_instant(time, pd):
-    """The last fall of pd through half its highest level."""
+def release_instant(time, pd, level=None):
+    """The last fall of pd through level, by default half its highest level."""
     time, pd = np.asarray(time, dtype=float), np.asarray(pd, dtype=float)
-    high = pd > pd.max() / 2
+    level = pd.max() / 2 if level is None else level
+    high = pd > level
     falls = np.flatnonzero(high[:-1] & ~high[1:])
     if pd.max() <= 0 or len(falls) == 0:
         raise measure.MeasureError("pd is never released")
     k = falls[-1]
-    return float(time[k] + (pd.max() / 2 - pd[k]) / (pd[k + 1] - pd[k]) * (time[k + 1] - time[k]))
+    return float(time[k] + (level - pd[k]) / (pd[k + 1] - pd[k]) * (time[k + 1] - time[k]))
 
 
 def wakeup():
