@@ -13,12 +13,6 @@ def write(folder, currents, vbias=0.55, names=None):
     (folder / "array_cells.dat").write_text(" ".join(names) + "\n" + " ".join(f"{value:.10e}" for value in row) + "\n")
 
 
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
-
-
 def figures(capsys):
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
 

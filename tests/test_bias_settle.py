@@ -34,12 +34,6 @@ def write(folder, time, pd, current, names=("time", "v(pd)", "iarray")):
     (folder / bias_settle.DATA).write_text(text)
 
 
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
-
-
 def figures(capsys):
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
 

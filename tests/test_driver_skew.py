@@ -58,13 +58,6 @@ def write(folder, data, drop=None):
     np.savetxt(folder / "driver_skew.dat", rows, header=" ".join(names), comments="", fmt="%.9e")
 
 
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    return tmp_path
-
-
 def figures(capsys):
     return {name: float(value) for name, value in
             (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}

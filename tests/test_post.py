@@ -10,13 +10,6 @@ def write(path, names, columns):
     np.savetxt(path, np.column_stack(columns), fmt="%.10e", header=" ".join(names), comments="")
 
 
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    return tmp_path
-
-
 def figures(capsys):
     return dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
 

@@ -54,13 +54,6 @@ def settle(tau):
     return tau * math.log(2 * SWING / (0.5 * 2 * SWING / 255))
 
 
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    return tmp_path
-
-
 def figures(capsys):
     return {name: float(value) for name, value in
             (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}

@@ -250,16 +250,13 @@ def view(run):
             headings = [line.strip().lower() for line in stream if line.startswith("*")]
         held = [block for block in BLOCKS if any(line.split(",")[0] == f"* {block}" for line in headings)]
         extracted = [block for block in held if any(line.startswith(f"* {block}, extracted by") for line in headings)]
+        names = " and ".join(block.removeprefix("thinstep_") for block in extracted)
         if not extracted:
             _views[run.folder] = "schematic"
         elif extracted == list(BLOCKS):
             _views[run.folder] = "extracted core"
-        elif extracted == held:
-            names = " and ".join(block.removeprefix("thinstep_") for block in extracted)
-            _views[run.folder] = f"extracted {names}"
         else:
-            names = " and ".join(block.removeprefix("thinstep_") for block in extracted)
-            _views[run.folder] = f"extracted {names}, other blocks schematic"
+            _views[run.folder] = f"extracted {names}" + ", other blocks schematic" * (extracted != held)
     return _views[run.folder]
 
 
