@@ -11,7 +11,7 @@ import klayout.db as db  # noqa: E402
 
 from layout import primitives  # noqa: E402
 from layout.primitives import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,  # noqa: E402
-                               TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, VIA, box)
+                               TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, VIA, box, via)
 
 TARGET = ROOT / "build" / "gds" / "thinstep_bias.gds"
 TOP = "thinstep_bias"
@@ -133,16 +133,6 @@ def riser(drawing, x, y1, y2):
     drawing.add(METAL3, box(x - TRACK / 2, min(y1, y2) - 0.2, x + TRACK / 2, max(y1, y2) + 0.2))
     for y in (y1, y2):
         drawing.cut(VIA2, x, y, VIA)
-
-
-def stack(drawing, x, y, lower, upper):
-    """Vias from metal lower to metal upper (1 is Metal1, 5 is Metal5) with the minimum pads between."""
-    layers = [METAL1, METAL2, METAL3, METAL4, METAL5]
-    cuts = [VIA1, VIA2, VIA3, VIA4]
-    for index in range(lower, upper):
-        drawing.cut(cuts[index - 1], x, y, VIA)
-    for index in range(lower + 1, upper):
-        drawing.cut(layers[index - 1], x, y, primitives.PAD.get(layers[index - 1], 0.38))
 
 
 # BANK
@@ -336,7 +326,7 @@ def draw_mirror(drawing, base, right_edge, gate_x, cascode_x):
     head_left = body[0] - 0.28
     head_right = body[0] + length + 0.28
     for y in (main_y + 0.5, main_y + 1.5):
-        stack(drawing, head_left, y, 1, 3)
+        via(drawing, head_left, y, 1, 3, ends=False)
         drawing.cut(METAL2, head_left, y, 0.38)
 
     # BOOST SWITCH
@@ -489,7 +479,7 @@ def draw_stacks(drawing, centre, top, join):
         drawing.add(METAL1, box(left - 0.2, y1 + 0.02, x1, y2 - 0.02))
     drawing.add(METAL1, box(left - 0.2, bars[2][1] + 0.02, left + 0.2, bars[1][3] - 0.02))
     for x1, y1, x2, y2 in bars[:2]:
-        stack(drawing, left, (y1 + y2) / 2, 1, 3)
+        via(drawing, left, (y1 + y2) / 2, 1, 3, ends=False)
 
     # Dummies and vss
     dummies(drawing, top_row, "vss", "bottom", rail[1])
@@ -591,10 +581,10 @@ def draw_logic(drawing, right_edge):
     # Lines between the columns
     pads, outputs = found["pads"], found["outputs"]
     for net in ("pdb", "expired", "running", "boost_n"):
-        stack(drawing, outputs[net], OUTPUT_LINES[net], 1, 3)
+        via(drawing, outputs[net], OUTPUT_LINES[net], 1, 3, ends=False)
     for net in ("pd", "pdb", "expired", "running"):
         for x in pads[net]:
-            stack(drawing, x, LINES[net], 1, 3)
+            via(drawing, x, LINES[net], 1, 3, ends=False)
     lines = {"pd": (pads["pd"][0], right_edge), "expired": (outputs["expired"], pads["expired"][0]),
              "running": (outputs["running"], pads["running"][0]), "boost_n": (outputs["boost_n"], STACK_M4["boost_n"]),
              "pdb": (SWITCH_GATE_X, STACK_M4["pdb"])}
@@ -670,11 +660,11 @@ def draw():
     plate, corner = draw_capacitor(drawing)
 
     # MIRROR NODES
-    stack(drawing, gate_x, mirror["gate"], 1, 3)
-    stack(drawing, gate_x, cascode[2], 1, 3)
+    via(drawing, gate_x, mirror["gate"], 1, 3, ends=False)
+    via(drawing, gate_x, cascode[2], 1, 3, ends=False)
     drawing.add(METAL3, box(gate_x - TRACK / 2, cascode[2] - 0.2, gate_x + TRACK / 2, mirror["gate"] + 0.2))
-    stack(drawing, cascode_x, mirror["cascode"], 1, 3)
-    stack(drawing, cascode_x, cascode[2], 1, 3)
+    via(drawing, cascode_x, mirror["cascode"], 1, 3, ends=False)
+    via(drawing, cascode_x, cascode[2], 1, 3, ends=False)
     x1, x2, y = stacks["cascode"]
     drawing.add(METAL2, box(x2, y - TRACK / 2, cascode_x + 0.2, y + TRACK / 2))
     drawing.cut(VIA2, cascode_x, y, VIA)
@@ -689,13 +679,13 @@ def draw():
                 box(delayed - 0.15, low - 0.15, x + 0.2, low + 0.15))
     drawing.cut(VIA1, delayed, N_Y + 0.25, VIA)
     pad = logic["timer"]
-    stack(drawing, pad, LINES["timer"], 1, 4)
+    via(drawing, pad, LINES["timer"], 1, 4, ends=False)
     drawing.add(METAL2, box(pad - 0.15, high - 0.15, pad + 0.15, LINES["timer"]),
                 box(x - 0.2, high - 0.15, pad + 0.15, high + 0.15))
     drawing.add(METAL4, box(pad - 0.15, LINES["timer"] - 0.2, pad + 0.15, plate[1] + 0.19))
     if abs(pad - plate[0]) > 1e-6:
         raise ValueError("the timer pad is not under the capacitor's top plate via")
-    stack(drawing, corner[0], LOGIC_Y + 0.3, 1, 4)
+    via(drawing, corner[0], LOGIC_Y + 0.3, 1, 4, ends=False)
     drawing.add(METAL4, box(corner[0] - 0.15, LOGIC_Y + 0.1, corner[0] + 0.15, corner[1] + 0.2))
 
     # LOGIC TO THE SWITCHES
@@ -705,23 +695,23 @@ def draw():
     targets = {"pd": mirror["pd"], "boost_n": mirror["boost_n"], "pdb": mirror["pdb"]}
     for net, (x1, y1, x2, y2) in targets.items():
         x, y = (x1 + x2) / 2, (y1 + y2) / 2
-        stack(drawing, x, y, 1, 4)
+        via(drawing, x, y, 1, 4, ends=False)
         drawing.add(METAL4, box(STACK_M4[net] - 0.15, LINES[net] - 0.15, STACK_M4[net] + 0.15, y + 0.15),
                     box(x - 0.15, y - 0.15, STACK_M4[net] + 0.15, y + 0.15))
     x1, y1, x2, y2 = stacks["clamp_bar"]
     y = (y1 + y2) / 2
-    stack(drawing, (x1 + x2) / 2, y, 1, 4)
+    via(drawing, (x1 + x2) / 2, y, 1, 4, ends=False)
     drawing.add(METAL4, box((x1 + x2) / 2 - 0.15, y - 0.15, STACK_M4["pd"], y + 0.15))
     x1, y1, x2, y2 = stacks["switch_bar"]
     y = (y1 + y2) / 2
     drawing.add(METAL1, box(SWITCH_GATE_X - 0.2, y1 + 0.02, x1, y2 - 0.02))
-    stack(drawing, SWITCH_GATE_X, y, 1, 3)
+    via(drawing, SWITCH_GATE_X, y, 1, 3, ends=False)
     drawing.add(METAL3, box(SWITCH_GATE_X - 0.15, LINES["pdb"] - 0.15, SWITCH_GATE_X + 0.15, y + 0.15))
 
     # SUPPLIES
     x = STACK_M4["vdda"]
-    stack(drawing, x, 11.7, 1, 4)
-    stack(drawing, x, mirror["vdda"].center().y, 1, 4)
+    via(drawing, x, 11.7, 1, 4, ends=False)
+    via(drawing, x, mirror["vdda"].center().y, 1, 4, ends=False)
     drawing.add(METAL4, box(x - 0.15, 11.5, x + 0.15, mirror["vdda"].center().y + 0.2))
 
     # VBIAS STRAP AND PORTS

@@ -101,12 +101,16 @@ def contacts(drawing, x, y1, y2):
         drawing.cut(CONT, x, y, CONTACT)
 
 
-def via(drawing, x, y, lower, upper, pads=True):
-    """Vias from metal index lower up to metal index upper (1 is Metal1) at one point, with pads."""
+def via(drawing, x, y, lower, upper, pads=True, ends=True):
+    """Vias from metal index lower up to metal index upper (1 is Metal1) at one point, with pads.
+
+    Without ends, only the metals between lower and upper get pads, for a stack that lands on wires.
+    """
     for index in range(lower, upper):
         drawing.cut(VIAS[index - 1], x, y, VIA)
     if pads:
-        for index in range(lower, upper + 1):
+        first, last = (lower, upper) if ends else (lower + 1, upper - 1)
+        for index in range(first, last + 1):
             drawing.cut(METALS[index - 1], x, y, PAD[METALS[index - 1]])
 
 

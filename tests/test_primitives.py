@@ -108,3 +108,13 @@ def test_report_fails_on_a_negative_margin(capsys):
     assert primitives.report([("space", 0.3, 0.06), ("far", float("inf"), float("inf"))]) is False
     printed = capsys.readouterr().out
     assert "margin -0.020 um" in printed and "not drawn" in printed and "no such line" in printed
+
+
+# VIAS
+def test_via_pads_on_every_metal_or_between_only():
+    for ends, padded in ((True, {"Metal1", "Metal2", "Metal3"}), (False, {"Metal2"})):
+        drawing = primitives.Drawing("via")
+        primitives.via(drawing, 0, 0, 1, 3, ends=ends)
+        assert {name for name, layer in primitives.METAL_NAMES.items() if not drawing.region(layer).is_empty()} == padded
+        assert drawing.region(primitives.VIA1).count() == 1 and drawing.region(primitives.VIA2).count() == 1
+        assert drawing.region(primitives.VIA3).is_empty()
