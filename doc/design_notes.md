@@ -225,3 +225,13 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Fix: each circuit fault changes the schematic and the drawn block alike, and its build step (`make extracted`) draws and extracts the copy again. The iref switch now takes its gate from pd instead of pdb, and cell 7's outp switch has its source strap run on to tail8, as the schematic slip did before; both pass DRC and LVS in their block configurations.
 - Seen on the way: a first model fault, cell 7's switch pair with its gates crossed, took the transistor DNL to 36 LSB but left the model's SFDR at 58.6 to 59.0 dBc, so sfdr_nominal did not fail and signoff counted the fault as not caught. The model builds its transfer from the cells' currents and the code table, so it does not see a cell that steers the wrong way; model_agreement over the draws would. The source slip changes cell 7's current below code 128 and reads 40.61 dBc at typ.
 - Also: the flipped power-down case forced the old slave's nodes by name; it now forces master, masterb, mastercopy, pulln and pullp by their extracted names (xd0_master and so on), and reads 0.457 uA at fast_hot, as the normal run does.
+
+## Bias: shorter timer resistor left its wire behind
+- Seen: with the timer resistor's two segments shortened from 40.4 to 36.4 um, `signoff extract` of the bias block reported pd_delayed and timer unmatched in LVS, and moving the wire's end instead shorted pd_delayed to timer.
+- Cause: the segments' far heads moved 4 um left, past the end of the Metal2 from the pd_delayed output, which was drawn from the output towards the heads and no longer reached them; stretched the other way it crossed the timer's line.
+- Fix: the segments start 4 um further right, so their heads, and every wire to them, stay where they were. DRC and LVS are clean.
+
+## First CI on the drawn core failed
+- Seen: the first clean-clone CI of the drawn core (commit 959f093) failed. The flipped power-down case stopped on an `.ic` syntax error, full_scale_mismatch stopped with "there is no file" for each of its out_of_reach entries, the goal on the flipped case then had no figure, and the array's planted fault did not apply ("1 out of 1 hunk FAILED").
+- Cause: the case still forced the old slave's nodes; `out_of_reach` names the files that record the attempts, and it had been given the attempts' descriptions as text; the array's fault patch had been made against the script before its layers and drawing class moved into layout/primitives.py, so its context lines no longer matched.
+- Fix: the case forces the new nodes by their extracted names (the design note on planted faults); the three attempts are recorded in doc/attempts/ and named there; the patch was made again from the current script. The next clean-clone CI (commit 0ae5012) exited 0.
