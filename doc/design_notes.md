@@ -215,6 +215,11 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Cause: the master changes at the rising edge whenever the next code differs, while the slave and the switch gates hold. In the extraction swn had 2.37 fF to the slave node, whose column ran beside it over the cell's height, and slave and slaveb had 3.4 to 4.6 fF to masterb. With the symmetric slave, masterb still had 3.3 fF to th and master 2.9 fF to mastercopy, and pulln dipped 51 mV (24 mV on the schematic) while clockb still held the NMOS pass open, which left 0.21 to 0.24 LSB.
 - Fix: the held nets (pulln, pullp, swp, swn) mirrored on either side of the cell behind vss shield columns that run through the master section too, and the master's columns next to its devices. The step bench on the drawn core reads 0.15, 0.15 and 0.14 LSB of feedthrough and 8.73, 10.77 and 7.22 ns of settling at typ, slow_cold and fast_hot, and the skew bench prints the held gates' disturbance, 1.1 to 1.6 mV.
 
+## Drivers layout: second drawing, DRC and LVS runs
+- Seen, in turn: LVS found clock split in two and DRC flagged M3.c and M3.c1 at the spine ends; a pullp to mastercopy coupling of 1.7 fF; M3.d at the 0.7 um jumpers; M2.b between the edge shields and the vdda straps at the block's ends.
+- Cause: the spines ended 2.0 um past the outer cells, short of their clock stubs at 2.2 um; the pass gate's outer mastercopy stub ran 0.21 um from the pullp column; 0.7 um jumpers are under the Metal3 minimum area; the straps sat inside the shields' space.
+- Fix: spines reaching 2.5 um past the outer cells; the pull node's stub taken on the inner diffusion, 1 um from the switching stub, with held and switching jumpers a level apart; short jumpers grown to 0.72 um; the straps moved out, so the block is 0.3 um wider.
+
 ## Bias: drawn boost switch leaked in power-down
 - Seen: power-down current at fast_hot read 0.510 uA on the drawn core, over the 0.5 uA stretch that the schematic met (0.446 uA). The drawn bias alone added 0.056 uA; each other drawn block added less than 0.002 uA.
 - Cause: the boost switch, 20/0.13 um drawn as ten 2 um fingers, off in power-down with its drain on the clamped vbias. On the schematic, ten 2 um devices leaked 120 nA from the bias's supply against 65 nA for the single 20 um device, and two 10 um devices 110 nA; at 0.18 um fourteen 2 um fingers leaked 76 nA.
