@@ -240,3 +240,8 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Seen: the first clean-clone CI of the drawn core (commit 959f093) failed. The flipped power-down case stopped on an `.ic` syntax error, full_scale_mismatch stopped with "there is no file" for each of its out_of_reach entries, the goal on the flipped case then had no figure, and the array's planted fault did not apply ("1 out of 1 hunk FAILED").
 - Cause: the case still forced the old slave's nodes; `out_of_reach` names the files that record the attempts, and it had been given the attempts' descriptions as text; the array's fault patch had been made against the script before its layers and drawing class moved into layout/primitives.py, so its context lines no longer matched.
 - Fix: the case forces the new nodes by their extracted names (the design note on planted faults); the three attempts are recorded in doc/attempts/ and named there; the patch was made again from the current script. The next clean-clone CI (commit 0ae5012) exited 0.
+
+## Planted fault left behind by a redrawn via stack
+- Seen: the CI of commit f347d53 exited 1. The iref switch fault did not apply ("2 out of 2 hunks FAILED" on layout/bias.py), so signoff's faults step ended in error; every row and the other faults were as before.
+- Cause: the bias script's via stacks had moved to the shared via primitive in commit 303f0ae, which changed the lines around the fault's hunks, and the patch was not made again.
+- Fix: the patch was made again from the current script, with the same three changes to the schematic and the layout; all four fault patches apply to the current tree with `git apply --check`.
