@@ -6,16 +6,27 @@ from pathlib import Path
 
 
 def runs(folder):
-    """(bench, seconds) of every run under folder: from its first command line file to its last log."""
+    """(bench, seconds) of every run folder under folder: the sum of its commands' times.
+
+    Each command's time runs from its command line file (NAME.log.cmd) to its log (NAME.log), so
+    commands that run side by side in one folder (the three DRC decks) are each counted. A command
+    whose folder NAME/ holds run folders of its own (a planted fault's run) is left out, because
+    its runs are counted there.
+    """
     found = []
     for run in sorted({command.parent for command in Path(folder).rglob("*.log.cmd")}):
-        commands = list(run.glob("*.log.cmd"))
-        logs = [path for path in run.glob("*.log") if path.is_file()]
-        if not logs:
-            raise ValueError(f"{run} holds a command but no log")
-        seconds = max(path.stat().st_mtime for path in logs) - min(path.stat().st_mtime for path in commands)
-        if seconds < 0:
-            raise ValueError(f"{run}: a log is older than its command")
+        seconds = 0.0
+        for command in sorted(run.glob("*.log.cmd")):
+            stem = command.name[:-len(".log.cmd")]
+            if any((run / stem).rglob("*.log.cmd")):
+                continue
+            log = run / f"{stem}.log"
+            if not log.is_file():
+                raise ValueError(f"{command} has no log")
+            taken = log.stat().st_mtime - command.stat().st_mtime
+            if taken < 0:
+                raise ValueError(f"{log} is older than its command")
+            seconds += taken
         # Run folders sit at .../BENCH/CORNER_SAMPLE.
         found.append((run.parent.name, seconds))
     return found
