@@ -57,9 +57,8 @@ meas tran gate_final avg v(xbias.gate) from=490n to=500n
 meas tran cascode_final avg v(xbias.cascode) from=490n to=500n
 
 * WAKE-UP
+* The settling of the array current to 0.2 % is timed by the post (thinstep/bias_settle.py).
 let error = iarray/ifinal - 1
-let error_size = abs(error)
-meas tran settled when error_size=0.002 cross=last
 let after = time gt release
 let excess = 100*vecmax(error*after) + 0
 let input_error = abs(v(xbias.input)/input_final - 1)
@@ -82,7 +81,6 @@ let unit_error_pct = 100*(ifinal/255/1.25e-6 - 1)
 let bias_ua = 1e6*iblock
 let pin_ua = 1e6*ipin
 let pd_ua = -1e6*isupply
-let current_settle_ns = 1e9*(settled - release)
 let mirror_ns = 1e9*(mirror_settled - release)
 echo "pin_v = $&pin"
 echo "array_ua = $&array_ua"
@@ -90,7 +88,6 @@ echo "unit_error_pct = $&unit_error_pct"
 echo "bias_ua = $&bias_ua"
 echo "pin_ua = $&pin_ua"
 echo "pd_ua = $&pd_ua"
-echo "current_settle_ns = $&current_settle_ns"
 echo "overshoot_pct = $&excess"
 echo "mirror_ns = $&mirror_ns"
 .endc
