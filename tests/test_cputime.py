@@ -5,15 +5,20 @@ import pytest
 from thinstep import cputime
 
 
+def command(folder, stem, first, last):
+    folder.mkdir(parents=True, exist_ok=True)
+    line, log = folder / f"{stem}.log.cmd", folder / f"{stem}.log"
+    line.write_text("tool")
+    log.write_text("done")
+    os.utime(line, (first, first))
+    os.utime(log, (last, last))
+
+
 def run_folder(root, bench, name, start, end, post=None):
     folder = root / bench / name
-    folder.mkdir(parents=True)
-    for stem, (first, last) in {"run": (start, end), **({"post": post} if post else {})}.items():
-        command, log = folder / f"{stem}.log.cmd", folder / f"{stem}.log"
-        command.write_text("ngspice")
-        log.write_text("done")
-        os.utime(command, (first, first))
-        os.utime(log, (last, last))
+    command(folder, "run", start, end)
+    if post:
+        command(folder, "post", *post)
 
 
 def test_known_times_per_bench(tmp_path, capsys):
@@ -23,15 +28,6 @@ def test_known_times_per_bench(tmp_path, capsys):
     assert sorted(cputime.runs(tmp_path)) == [("ramp", 610), ("wakeup", 120), ("wakeup", 240)]
     assert cputime.main([str(tmp_path)]) == 0
     assert "cpu_minutes = 16.2" in capsys.readouterr().out
-
-
-def command(folder, stem, first, last):
-    folder.mkdir(parents=True, exist_ok=True)
-    line, log = folder / f"{stem}.log.cmd", folder / f"{stem}.log"
-    line.write_text("tool")
-    log.write_text("done")
-    os.utime(line, (first, first))
-    os.utime(log, (last, last))
 
 
 def test_commands_side_by_side_each_counted(tmp_path):
