@@ -24,9 +24,9 @@ Every analog block is drawn, and every bench of the whole DAC simulates the four
 extracted from their layouts (capacitance only): the bias block, the source array, the drivers
 and the switches with their loads. Only the wiring between the blocks is left out, and no
 estimated wire load is left in any netlist. Unless a section says otherwise, the figures come from
-the `signoff run` steps of a clean-clone `.ci/run` on commit e46f671, whose circuits and benches
+the `signoff run` steps of a clean-clone `.ci/run` on commit 9453fce, whose circuits and benches
 are those of this commit; the commits after it change documents and the datasheet. Its figures
-are the same, to the printed digit, as those of the earlier clean-clone CIs of commits 0ae5012 and 5597b28. The View column says whether a figure comes from the extracted
+are the same, to the printed digit, as those of the earlier clean-clone CIs of commits 0ae5012, 5597b28 and e46f671. The View column says whether a figure comes from the extracted
 core (all four blocks), a block alone, a schematic or the model. Mismatch figures are the worst of
 the draws named.
 
@@ -233,9 +233,9 @@ to three block runs of that run:
 
 | Block run | Session | What the model takes from it | CPU a run |
 |---|---|---|---|
-| Eight cell patterns after the code sweep: codes 255 and 0 with the load supply raised by 0, 0.16 and 0.32 V, and codes 127 and 128 | the sweep's own session, so the same draw | each cell's current as a quadratic in its output node's voltage (a 0 V source in every tail), and each load's resistance as a line in its current | part of the sweep's 118 to 150 s (8 of its 264 holds) |
-| `.noise` at code 128, without KLU | its own session | output noise density, integrated to 25 MHz and added to the samples as white noise with a fixed seed; an estimate, because ngspice's devices are silent in transient and it has no periodic noise analysis | 4 to 7 s |
-| Driver step: codes 127, 127, 128 and 127 through kit buffers, the real drivers and 1 pF loads | its own session | the error area of a code change: a settling lag times the code step, and a glitch that grows with the weight of the binary cells that switch, whichever way | 22 to 32 s |
+| Eight cell patterns after the code sweep: codes 255 and 0 with the load supply raised by 0, 0.16 and 0.32 V, and codes 127 and 128 | the sweep's own session, so the same draw | each cell's current as a quadratic in its output node's voltage (a 0 V source in every tail), and each load's resistance as a line in its current | part of the sweep's 119 to 168 s (8 of its 264 holds) |
+| `.noise` at code 128, without KLU | its own session | output noise density, integrated to 25 MHz and added to the samples as white noise with a fixed seed; an estimate, because ngspice's devices are silent in transient and it has no periodic noise analysis | 5 to 7 s |
+| Driver step: codes 127, 127, 128 and 127 through kit buffers, the real drivers and 1 pF loads | its own session | the error area of a code change: a settling lag times the code step, and a glitch that grows with the weight of the binary cells that switch, whichever way | 24 to 32 s |
 
 The model solves each output node against its load for every code, so the code-dependent output
 resistance against the 1 kOhm loads comes in with the unit and cell errors. Its INL is compared
@@ -366,46 +366,46 @@ configurations ended SIGNOFF PASS.
 ## CPU time
 
 Each bench run is one ngspice process on one thread. The times below come from the run logs of
-the clean-clone CI of commit e46f671, with nothing else on this 8-core machine and eight runs at
+the clean-clone CI of commit 9453fce, with nothing else on this 8-core machine and eight runs at
 once, so they are close to CPU seconds (`python3 -m thinstep.cputime`). Each command is timed
 from its command line file to its log, so the three DRC decks that run side by side in one folder
 count three times, and a planted fault's nested run is counted in its own run folders only.
 
 | Bench | Seconds a run | Runs in CI | Minutes in all |
 |---|---|---|---|
-| linearity: sweep and cell patterns, `.noise`, driver step and model | 143 to 186 (sweep 118 to 150, `.noise` 4 to 7, driver step 22 to 32) | 66 (60 draws, 3 without mismatch, 3 in the planted model fault) | 179.0 |
-| ramp | 615 to 726 | 3 | 33.8 |
-| wakeup | 149 to 162 | 3 | 7.9 |
-| wakeup_short, wakeup_no_cpin, wakeup_large_cpin | 127 to 151 | 1 each | 6.9 |
-| step | 95 to 102 | 3 | 4.9 |
-| array_cells (thinstep_array) | 4 to 7 | 60 | 4.2 |
-| bias (thinstep_bias) | 58 to 69 | 3 | 3.2 |
-| driver_skew (thinstep_drivers) | 37 to 42 | 3 | 2.0 |
-| switch_step (thinstep_switches) | 22 to 23 | 3 | 1.1 |
-| supply | 120 | 1 | 2.0 |
-| powerdown, powerdown_flipped | 50 to 55 | 3 (one in the planted iref fault) | 2.6 |
+| linearity: sweep and cell patterns, `.noise`, driver step and model | 152 to 202 (sweep 119 to 168, `.noise` 5 to 7, driver step 24 to 32) | 66 (60 draws, 3 without mismatch, 3 in the planted model fault) | 187.8 |
+| ramp | 637 to 755 | 3 | 34.9 |
+| wakeup | 151 to 154 | 3 | 7.6 |
+| wakeup_short, wakeup_no_cpin, wakeup_large_cpin | 143 to 156 | 1 each | 7.5 |
+| step | 88 to 98 | 3 | 4.7 |
+| array_cells (thinstep_array) | 4 to 9 | 60 | 4.6 |
+| bias (thinstep_bias) | 52 to 60 | 3 | 2.8 |
+| driver_skew (thinstep_drivers) | 39 to 45 | 3 | 2.1 |
+| switch_step (thinstep_switches) | 24 to 29 | 3 | 1.3 |
+| supply | 118 | 1 | 2.0 |
+| powerdown, powerdown_flipped | 49 to 59 | 3 (one in the planted iref fault) | 2.7 |
 | flow (OpenROAD, one thread) | 51 | 1 | 0.8 |
 | logic (Icarus) | under 1 | 2 | 0.0 |
-| planted faults: patch and `make extracted` (both configurations) | 0 to 25 | 4 | 0.9 |
-| unit_mc | 6 to 8 | 6 | 0.7 |
-| cell netlists, DRC, LVS and extraction checks | 0 to 15 | 43 | 1.4 |
-| total printed by `.ci/run` (cpu_minutes) |  |  | 251.2 |
+| planted faults: patch and `make extracted` (both configurations) | 0 to 21 | 4 | 0.8 |
+| unit_mc | 6 to 7 | 6 | 0.6 |
+| cell netlists, DRC, LVS and extraction checks | 0 to 15 | 43 | 1.5 |
+| total printed by `.ci/run` (cpu_minutes) |  |  | 261.5 |
 
-The whole of `.ci/run` took 39.5 minutes of wall time and 251.2 CPU minutes of sign-off runs: under
+The whole of `.ci/run` took 41.5 minutes of wall time and 261.5 CPU minutes of sign-off runs: under
 the 300-minute cap and above the 200-minute aim, which is missed. The same benches on the same
-blocks read 267.7 minutes at commit 5597b28, 265.6 minutes at commit 0ae5012 and 306.4 minutes at
-commit 3c8d2db, when the host was slower: the times are wall times of each run, and the nominal typ
-sweep took 175 s in that CI beside seven other runs and 128 s alone on the same machine afterwards.
-Counted as now (each command, no nested fault run) that run reads 299.0 minutes, and the operating
-points now start at gmin stepping, which every bench reached anyway and which saves about 7 s a
-linearity run (doc/design_notes.md, "CI over 300 CPU minutes on a busier host"). On that host the
-total would be about 290 minutes (299.0 less about 9 minutes of operating points, an estimate, not
-a run), so the cap holds there by about 3 % only.
+blocks read 251.2 minutes at commit e46f671, 267.7 minutes at commit 5597b28, 265.6 minutes at
+commit 0ae5012 and 306.4 minutes at commit 3c8d2db, when the host was slower: the times are wall
+times of each run, and the nominal typ sweep took 175 s in that CI beside seven other runs and 128
+s alone on the same machine afterwards. Counted as now (each command, no nested fault run) that run
+reads 299.0 minutes, and the operating points now start at gmin stepping, which every bench reached
+anyway and which saves about 7 s a linearity run (doc/design_notes.md, "CI over 300 CPU minutes on
+a busier host"). On that host the total would be about 290 minutes (299.0 less about 9 minutes of
+operating points, an estimate, not a run), so the cap holds there by about 3 % only.
 
 Simulated finger by finger, as Magic extracts them, the drawn bias and switches would have taken
 the linearity bench alone near 300 minutes; the reduced netlists of `make extracted` (shorted
-dummies dropped, parallel fingers merged) keep it at 179.0 (doc/design_notes.md, "Extracted
-blocks far over the CPU budget"). The linearity bench holds 71 % of the total, its sweep alone
+dummies dropped, parallel fingers merged) keep it at 187.8 (doc/design_notes.md, "Extracted
+blocks far over the CPU budget"). The linearity bench holds 72 % of the total, its sweep alone
 about 55 %; the sweep's cost is in the Newton iterations at the code changes (doc/design_notes.md,
 "CI far over its CPU budget"), and the variants that did not help are listed in the design
 notes.

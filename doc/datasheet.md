@@ -3,7 +3,7 @@
 
 thinstep is an 8-bit, 50 MS/s differential current-steering DAC on IHP SG13G2. Its 255 unit sources are T-shaped transistor (TST) stacks, each a 1.0/0.5 um drain-side device over four 0.5/1.3 um source-side devices on one gate, sized to the W/L of a 0.5/5.2 um device. Fifteen unary cells of 16 units and binary cells of 8, 4, 2 and 1 units are steered by NMOS switches into two 1 kOhm rppd loads. Full scale is 320 uA (1.25 uA per LSB), set by a 10 uA reference current into iref. Power-down (pd) turns the bias and the sources off between bursts of the radio, and the wake-up after its release is a row of the specification.
 
-Every figure comes from the signoff run in `build/signoff/thinstep` (clean-clone CI of commit e46f671), except the comparison with the long-channel baseline, which comes from `make baseline`. The View column names the netlist. In the extracted core view the bias block, the source array, the drivers and the switches with their loads are each extracted from their layouts with their wiring capacitance, and only the wiring between the blocks is left out. The model view is the numpy and scipy error model, fitted to the block runs of the same corner and mismatch draw. Limits are the specification's, and own rows are bars that the project adds.
+Every figure comes from the signoff run in `build/signoff/thinstep` (clean-clone CI of commit 9453fce), except the comparison with the long-channel baseline, which comes from `make baseline`. The View column names the netlist. In the extracted core view the bias block, the source array, the drivers and the switches with their loads are each extracted from their layouts with their wiring capacitance, and only the wiring between the blocks is left out. The model view is the numpy and scipy error model, fitted to the block runs of the same corner and mismatch draw. Limits are the specification's, and own rows are bars that the project adds.
 
 ## Pins
 

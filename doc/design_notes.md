@@ -250,4 +250,4 @@ Each entry is a failure met while building thinstep, with its cause and the fix 
 - Seen: the clean-clone CI of commit 3c8d2db printed cpu_minutes = 306.4, over the 300-minute cap, against 265.6 for the same benches on the same drawn blocks at commit 0ae5012 (the GDS of every block is unchanged between the two). Its linearity runs took 168 to 232 s against 157 to 199 s. The nominal typ sweep of that run took 175 s beside seven other runs and 128 s alone on the same machine afterwards.
 - Cause: the times are wall times of each run, which stretch with the load of the host. Two counting errors of thinstep/cputime.py added to them: a planted fault's folder was timed from its patch to the end of its nested sign-off run, whose runs are counted again in their own folders (7.8 minutes), and the three DRC decks, which run side by side in one folder, were timed as one.
 - Fix: thinstep/cputime.py times each command from its own command file to its log and leaves out a fault's nested run; the same run then reads 299.0 minutes. And every operating point of every bench had failed plain Newton before it converged through gmin stepping, so the sign-off options start at gmin stepping (`noopiter`). On typ sample 1 the `.noise` session's operating point went from 688 to 288 iterations (11.6 to 5.8 s) and the sweep's from 382 to 281, with the sweep's and the driver step's outputs identical to the last digit and the noise density within 2e-10 of itself; the step and wake-up at typ read 8.732 and 50.444 ns, as before.
-- Result: the clean-clone CIs of commits 5597b28 and e46f671 printed cpu_minutes = 267.7 and 251.2 (linearity 158 to 204 and 143 to 186 s a run), with every figure the same to the printed digit. On the slower host of commit 3c8d2db the total would be about 290 minutes (299.0 less about 9 minutes of operating points, an estimate), so the cap holds there by about 3 % only, and the 200-minute aim is still missed.
+- Result: the clean-clone CIs of commits 5597b28, e46f671 and 9453fce printed cpu_minutes = 267.7, 251.2 and 261.5 (linearity 158 to 204, 143 to 186 and 152 to 202 s a run), with every figure the same to the printed digit. On the slower host of commit 3c8d2db the total would be about 290 minutes (299.0 less about 9 minutes of operating points, an estimate), so the cap holds there by about 3 % only, and the 200-minute aim is still missed.
