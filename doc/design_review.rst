@@ -144,6 +144,7 @@ the test or run that covers it. Results name their run; those of the CI run are 
      - serious
      - The datasheet states a range of reference output capacitance; wake-up is run at both
        ends.
+       It names the source: 2/2 um sg13_lv_pmos on vdda, the benches' reference; a larger source device can miss the wake-up row, and an 8/8 um source does.
      - ``wakeup_no_cpin`` and ``wakeup_large_cpin`` (``make wakeup-cases``), own rows where they
        bite.
      - Extracted core, the benches of ``make wakeup-cases`` on the circuits of commit 11f116f: 75.2, 70.6 and 80.7 ns with 0 pF and 71.3, 91.4 and 77.1 ns with 0.5 pF (typ, slow_cold, fast_hot); the own rows read 80.7 ns (wakeup_no_cpin, fast_hot) and 91.4 ns (wakeup_large_cpin, slow_cold) in the clean-clone CI of commit 9453fce. 1 pF read 135.9 ns at slow_cold with only the array drawn, so the stated range stays 0 to 0.5 pF.

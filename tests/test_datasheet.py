@@ -281,6 +281,10 @@ def test_datasheet_of_a_synthetic_run(project):
     assert f"| {low} |  | {high} | % |  | as measured |" in rows["Gain error over mismatch"]
     assert low.startswith("-9.0") and high.startswith("1.96")
     assert "| 0.1344 | uA |" in rows["Power-down current, vddd"]
+    assert "| met, stretch met by vdda alone |" in rows["Power-down current, vdda"]
+    assert "| with vdda 0.58 uA, above the stretch goal |" in rows["Power-down current, vddd"]
+    assert "| stretch met by vdda alone; with vddd (0.134 uA, the bench's kit buffers, without the logic's own " \
+           "cells) 0.58 uA, above the stretch goal |" in rows["powerdown_current_stretch"]
     assert "48.59 ns | 42.02 ns" in rows["Wake-up to 0.5 LSB"]
     assert "1.88 to 2.01 % | 1.82 to 2.14 %" in rows["Unit current sigma, slow_cold, 2 draws of 200 units"]
     assert "- full_scale_mismatch is missed: 290 uA at slow_cold draw 2, against 306 to 332 uA." in lines

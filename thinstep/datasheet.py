@@ -711,6 +711,31 @@ PLOTS = {"linearity": plot_linearity, "step": plot_step, "wakeup": plot_wakeup, 
 
 
 # DOCUMENT
+# The reference source of benches/include/reference.sp, and what a larger one does to wake-up (design notes).
+REFERENCE_SOURCE = ("10 uA from a 2/2 um sg13_lv_pmos source on vdda (the benches' reference), with 0 to 0.5 pF on "
+                    "its output, opened in power-down; a larger source device can miss the wake-up row, and an 8/8 um "
+                    "source does")
+
+
+def both_supplies(inputs):
+    """The greatest vddd of the powerdown runs, and that added to the worst vdda against the stretch goal,
+    as words; None where vdda was not measured."""
+    vdda = inputs.results["powerdown_current"].worst
+    if vdda is None:
+        return None
+    _, vddd = max(inputs.standby, key=lambda pair: pair[1])
+    side = "above" if vdda + vddd > inputs.results["powerdown_current_stretch"].row.maximum else "within"
+    return f"{vddd:.3g}", f"{vdda + vddd:.3g} uA, {side} the stretch goal"
+
+
+def vdda_alone(row):
+    """The vdda power-down row (a worst_only row, its result in the eighth cell) says that its stretch goal
+    is met by vdda alone."""
+    if row[7] == "met, stretch met":
+        row[7] = "met, stretch met by vdda alone"
+    return row
+
+
 def result_word(result, stretch=None):
     word = result.status
     if stretch is not None:
@@ -833,10 +858,12 @@ def characteristics(inputs):
                    conditions="0.5 pF"),
         corner_spread(inputs, results["supply_current"], parameter="Analog supply current (vdda)",
                       conditions="50 MS/s, every bit toggling every cycle"),
-        worst_only(results["powerdown_current"], results["powerdown_current_stretch"],
-                   "Power-down current, vdda", "clock stopped, 20 us after pd"),
-        ["Power-down current, vddd", f"clock stopped, 20 us after pd; at {standby[0].label}", "", "",
-         number(standby[1]), "uA", "", "", f"powerdown, {view(standby[0])}"],
+        vdda_alone(worst_only(results["powerdown_current"], results["powerdown_current_stretch"],
+                              "Power-down current, vdda", "clock stopped, 20 us after pd")),
+        ["Power-down current, vddd", f"clock stopped, 20 us after pd; the bench's kit buffers, without the logic's "
+         f"own cells; at {standby[0].label}", "", "", number(standby[1]), "uA", "",
+         f"with vdda {both_supplies(inputs)[1]}" if both_supplies(inputs) else "",
+         f"powerdown, {view(standby[0])}"],
         worst_only(results["powerdown_current_flipped"], parameter="Power-down current, vdda, latches flipped",
                    conditions="latches started in the opposite state"),
         band(results["unit_sigma"], "Unit current sigma over mean", "200 single units a draw"),
@@ -852,6 +879,10 @@ def compliance(inputs, own):
             continue
         worst = f"{number(result.worst)} {result.row.unit}".strip() if result.worst is not None else ""
         status = result.status + " (stretch)" * result.row.stretch
+        if result.row.name == "powerdown_current_stretch" and result.status == "met":
+            vddd, both = both_supplies(inputs)
+            status = (f"stretch met by vdda alone; with vddd ({vddd} uA, the bench's kit buffers, without the "
+                      f"logic's own cells) {both}")
         lines.append([result.row.name, result.row.about.replace("|", "\\|"), f"{result.row.limit()} {result.row.unit}".strip(),
                       worst, result.where, status, views(result) if result.entries else ""])
     return table(["Row", "Requirement", "Limit", "Worst", "Where", "Result", "View"], lines)
@@ -931,7 +962,7 @@ def document(inputs, names, layout_link, sources):
             ["vdda", "supply", "analog supply"],
             ["vddd", "supply", "logic supply"],
             ["vss", "ground", "common ground"],
-            ["iref", "in", "reference current into the pin from a source on vdda, opened in power-down"],
+            ["iref", "in", f"reference current into the pin: {REFERENCE_SOURCE}"],
             ["pd", "in", "power-down, active high"],
             ["clk", "in", "sample clock, held low in power-down"],
             ["d[7:0]", "in", "offset-binary code, sampled on the rising edge of clk"],
@@ -940,9 +971,8 @@ def document(inputs, names, layout_link, sources):
             ["outn", "out", "negative output, 1 kOhm rppd to vdda"],
         ]),
         "",
-        "A code appears at the output one and a half clock periods after it is sampled, because the switches follow "
-        "the falling clock edge after the input register. A high data bit steers its cell to outn, so outp - outn "
-        "rises with the code.",
+        "A code sampled on a rising edge of clk reaches the output at the next falling edge, half a period plus the "
+        "drivers' delay later. A high data bit steers its cell to outn, so outp - outn rises with the code.",
         "",
         "## Operating conditions",
         "",
@@ -951,7 +981,8 @@ def document(inputs, names, layout_link, sources):
             ["Logic supply vddd", number(min(logic)), number(typical.vddd), number(max(logic)), "V", "the corners below"],
             ["Temperature", number(min(temps)), number(typical.temp), number(max(temps)), "C", "the corners below"],
             ["Sample rate", "", "", "50", "MS/s", "ramp, step and supply benches"],
-            ["Reference current into iref", "", number(post.REFERENCE * 1e6), "", "uA", "every bench of the whole DAC"],
+            [f"Reference current into iref: {REFERENCE_SOURCE}", "", number(post.REFERENCE * 1e6), "", "uA",
+             "every bench of the whole DAC"],
             ["Capacitance on the reference's output", "0", "0.2", "0.5", "pF",
              f"wakeup_no_cpin ({wake(no_cpin)}), wakeup_large_cpin ({wake(large_cpin)})"],
             ["Power-down time on pd", "20", "", "", "ns", f"wakeup_short ({wake(short)})"],

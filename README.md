@@ -40,7 +40,7 @@ the draws named.
 | SFDR, -1 dBFS at 4.895 MHz | 50 dBc at least (stretch 56, met) | 57.98 dBc | 56.27 dBc | 59.34 dBc | linearity, 20 draws | model |
 | Model INL against transistor INL | 0.25 LSB at most | 0.040 LSB | 0.043 LSB | 0.037 LSB | linearity, 20 draws | model against extracted core |
 | Supply current, toggling | 1.0 mA at most | 0.578 mA |  |  | supply | extracted core |
-| Power-down current at 20 us (change over the last microsecond 0.000 uA; vddd 0.134 uA) | 5 uA at most (stretch 0.5, met) |  |  | 0.457 uA | powerdown | extracted core |
+| Power-down current at 20 us (change over the last microsecond 0.000 uA) | 5 uA at most (stretch 0.5: stretch met by vdda alone; with vddd (0.134 uA, the bench's kit buffers, without the logic's own cells) 0.591 uA, above the stretch goal) |  |  | 0.457 uA | powerdown | extracted core |
 | Logic bench failures | 0 | 0 of 2332 checks |  |  | logic | RTL |
 | Unknown outputs after reset | 0 | 0 of 95 checks |  |  | logic | RTL |
 | Setup and hold slack, slow and fast corners, 5 % derate | 0 ns at least | 7.585 / 0.127 ns |  |  | flow | routed logic |
@@ -122,8 +122,10 @@ cause was not taken apart further. The locked wake-up row is met there (61.0 ns)
 
 Extracted core, without mismatch, the benches of `make wakeup-cases` run on the circuits of commit
 11f116f. The datasheet states the range that these cases hold: a reference current of 10 uA from a
-source with 0 to 0.5 pF on its output, and a power-down of 20 ns or longer. The nominal case is the
-wakeup row (300 ns power-down, 0.2 pF). The cases that bite are own rows in CI at the corner named.
+2/2 um sg13_lv_pmos source on vdda (the benches' reference) with 0 to 0.5 pF on its output, and a
+power-down of 20 ns or longer. A larger source device can miss the wake-up row, and an 8/8 um
+source does. The nominal case is the wakeup row (300 ns power-down, 0.2 pF). The cases that bite
+are own rows in CI at the corner named.
 
 | Case | typ | slow_cold | fast_hot | In CI |
 |---|---|---|---|---|
@@ -290,15 +292,15 @@ baseline's netlists and compares them with the committed files.
 | vdda | supply | analog supply, 1.08 V to 1.32 V |
 | vddd | supply | logic supply, same range |
 | vss | ground | the only ground |
-| iref | in | 10 uA into the pin from a source on vdda with 0 to 0.5 pF on its output, opened in power-down |
+| iref | in | 10 uA from a 2/2 um sg13_lv_pmos source on vdda (the benches' reference), with 0 to 0.5 pF on its output, opened in power-down; a larger source device can miss the wake-up row, and an 8/8 um source does |
 | pd | in | power-down, active high; 20 ns at least |
 | clk | in | 50 MHz sample clock, held low in power-down |
 | d[7:0] | in | offset-binary code, sampled on the rising edge of clk |
 | rst_n | in | asynchronous reset of the logic to mid-scale, active low |
 | outp, outn | out | differential output, 1 kOhm to vdda each, 1 pF next stage |
 
-The switches follow the falling clock edge after the register, so a code appears at the output
-one and a half periods after it is sampled. A high data bit steers its cell to outn, so
+A code sampled on a rising edge of clk reaches the output at the next falling edge, half a
+period plus the drivers' delay later. A high data bit steers its cell to outn, so
 outp - outn rises with the code.
 
 ## Set-up and use

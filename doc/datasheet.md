@@ -12,7 +12,7 @@ Every figure comes from the signoff run in `build/signoff/thinstep` (clean-clone
 | vdda | supply | analog supply |
 | vddd | supply | logic supply |
 | vss | ground | common ground |
-| iref | in | reference current into the pin from a source on vdda, opened in power-down |
+| iref | in | reference current into the pin: 10 uA from a 2/2 um sg13_lv_pmos source on vdda (the benches' reference), with 0 to 0.5 pF on its output, opened in power-down; a larger source device can miss the wake-up row, and an 8/8 um source does |
 | pd | in | power-down, active high |
 | clk | in | sample clock, held low in power-down |
 | d[7:0] | in | offset-binary code, sampled on the rising edge of clk |
@@ -20,7 +20,7 @@ Every figure comes from the signoff run in `build/signoff/thinstep` (clean-clone
 | outp | out | positive output, 1 kOhm rppd to vdda |
 | outn | out | negative output, 1 kOhm rppd to vdda |
 
-A code appears at the output one and a half clock periods after it is sampled, because the switches follow the falling clock edge after the input register. A high data bit steers its cell to outn, so outp - outn rises with the code.
+A code sampled on a rising edge of clk reaches the output at the next falling edge, half a period plus the drivers' delay later. A high data bit steers its cell to outn, so outp - outn rises with the code.
 
 ## Operating conditions
 
@@ -30,7 +30,7 @@ A code appears at the output one and a half clock periods after it is sampled, b
 | Logic supply vddd | 1.08 | 1.2 | 1.32 | V | the corners below |
 | Temperature | -40 | 27 | 85 | C | the corners below |
 | Sample rate |  |  | 50 | MS/s | ramp, step and supply benches |
-| Reference current into iref |  | 10 |  | uA | every bench of the whole DAC |
+| Reference current into iref: 10 uA from a 2/2 um sg13_lv_pmos source on vdda (the benches' reference), with 0 to 0.5 pF on its output, opened in power-down; a larger source device can miss the wake-up row, and an 8/8 um source does |  | 10 |  | uA | every bench of the whole DAC |
 | Capacitance on the reference's output | 0 | 0.2 | 0.5 | pF | wakeup_no_cpin (80.66 ns at fast_hot, met), wakeup_large_cpin (91.45 ns at slow_cold, met) |
 | Power-down time on pd | 20 |  |  | ns | wakeup_short (62.25 ns at fast_hot, met) |
 | Load on each output |  | 1 |  | pF | every bench of the whole DAC |
@@ -70,8 +70,8 @@ Min, Typ and Max are taken over the corners without mismatch, Typ at the typ cor
 | Wake-up, no capacitance on the reference | 0 pF; at fast_hot |  |  | 80.66 | ns | at most 100 | met | wakeup_no_cpin, extracted core |
 | Wake-up, largest capacitance on the reference | 0.5 pF; at slow_cold |  |  | 91.45 | ns | at most 100 | met | wakeup_large_cpin, extracted core |
 | Analog supply current (vdda) | 50 MS/s, every bit toggling every cycle |  | 0.578 |  | mA | at most 1 | met | supply, extracted core |
-| Power-down current, vdda | clock stopped, 20 us after pd; at fast_hot |  |  | 0.457 | uA | at most 5 (stretch 0.5) | met, stretch met | powerdown, extracted core |
-| Power-down current, vddd | clock stopped, 20 us after pd; at fast_hot |  |  | 0.1343 | uA |  |  | powerdown, extracted core |
+| Power-down current, vdda | clock stopped, 20 us after pd; at fast_hot |  |  | 0.457 | uA | at most 5 (stretch 0.5) | met, stretch met by vdda alone | powerdown, extracted core |
+| Power-down current, vddd | clock stopped, 20 us after pd; the bench's kit buffers, without the logic's own cells; at fast_hot |  |  | 0.1343 | uA |  | with vdda 0.591 uA, above the stretch goal | powerdown, extracted core |
 | Power-down current, vdda, latches flipped | latches started in the opposite state; at fast_hot |  |  | 0.457 | uA | at most 5 | met | powerdown_flipped, extracted core |
 | Unit current sigma over mean | 200 single units a draw; 6 draws, least at fast_hot draw 1, greatest at slow_cold draw 2 | 1.35 |  | 2.011 | % | at most 2.2 | met | unit_mc, schematic (single units) |
 | Lowest tail voltage, MSB cell | through the full-scale step | 0.4322 | 0.6193 | 0.8062 | V | at least 0.3 | met | step, extracted core |
@@ -92,7 +92,7 @@ Min, Typ and Max are taken over the corners without mismatch, Typ at the typ cor
 | model_agreement | worst \|model INL - transistor INL\| over every code, same mismatch draw | at most 0.25 LSB | 0.0433 LSB | slow_cold draw 14 | met | model |
 | supply_current | analog supply, typical, 50 MS/s, every bit toggling every cycle, transistors | at most 1 mA | 0.578 mA | typ | met | extracted core |
 | powerdown_current | analog supply in power-down, clock stopped, fast corner, 85 C, transistors | at most 5 uA | 0.457 uA | fast_hot | met | extracted core |
-| powerdown_current_stretch | stretch goal for power-down current | at most 0.5 uA | 0.457 uA | fast_hot | met (stretch) | extracted core |
+| powerdown_current_stretch | stretch goal for power-down current | at most 0.5 uA | 0.457 uA | fast_hot | stretch met by vdda alone; with vddd (0.134 uA, the bench's kit buffers, without the logic's own cells) 0.591 uA, above the stretch goal | extracted core |
 | logic_bench | mismatches of the self-checking bench against its reference model | at most 0 | 0 | typ | met | RTL |
 | logic_reset | outputs still unknown after reset | at most 0 | 0 | typ | met | RTL |
 | flow_setup_slack | worst setup slack at slow and fast library corners, 5 percent derate, routed | at least 0 ns | 7.585 ns | typ | met | routed logic |
