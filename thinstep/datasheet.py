@@ -728,18 +728,11 @@ def both_supplies(inputs):
     return f"{vddd:.3g}", f"{vdda + vddd:.3g} uA, {side} the stretch goal"
 
 
-def vdda_alone(row):
-    """The vdda power-down row (a worst_only row, its result in the eighth cell) says that its stretch goal
-    is met by vdda alone."""
-    if row[7] == "met, stretch met":
-        row[7] = "met, stretch met by vdda alone"
-    return row
-
-
-def result_word(result, stretch=None):
+def result_word(result, stretch=None, met_by=""):
+    """The row's status and its stretch goal's; met_by says what meets a met stretch goal."""
     word = result.status
     if stretch is not None:
-        word += f", stretch {stretch.status}"
+        word += f", stretch {stretch.status}" + (f" {met_by}" if met_by and stretch.status == "met" else "")
     return word
 
 
@@ -765,7 +758,7 @@ def corner_spread(inputs, result, stretch=None, parameter="", conditions=""):
             limit_text(result, stretch), result_word(result, stretch), f"{result.row.bench}, {views(result)}"]
 
 
-def worst_only(result, stretch=None, parameter="", conditions=""):
+def worst_only(result, stretch=None, parameter="", conditions="", met_by=""):
     """The worst value with its corner, in the column of the bound that it is held to."""
     if not result.entries:
         return [parameter, conditions, "", "", "", result.row.unit, limit_text(result, stretch), "not measured", "not run"]
@@ -776,7 +769,7 @@ def worst_only(result, stretch=None, parameter="", conditions=""):
     each = f" ({count // len(corners)} a corner)" if corners and count % len(corners) == 0 and len(corners) > 1 else ""
     draws = f"worst of {count} draws{each}, at " if result.draws() else "worst, at " if count > 1 else "at "
     missed = sum(result.row.outside(value) for value in result.values())
-    word = result_word(result, stretch) + (f", {missed} of {count} outside" if missed and count > 1 else "")
+    word = result_word(result, stretch, met_by) + (f", {missed} of {count} outside" if missed and count > 1 else "")
     return [parameter, f"{conditions}; {draws}{result.where}".lstrip("; "), *cells, result.row.unit,
             limit_text(result, stretch), word, f"{result.row.bench}, {views(result)}"]
 
@@ -824,6 +817,7 @@ def logged(inputs, name, parameter, conditions, unit, model=False, bench="linear
 def characteristics(inputs):
     results = inputs.results
     standby = max(inputs.standby, key=lambda pair: pair[1])
+    together = both_supplies(inputs)
     return [
         corner_spread(inputs, results["full_scale"], parameter="Full scale, no mismatch",
                       conditions="10 uA into iref, stated against the measured pin current"),
@@ -858,12 +852,11 @@ def characteristics(inputs):
                    conditions="0.5 pF"),
         corner_spread(inputs, results["supply_current"], parameter="Analog supply current (vdda)",
                       conditions="50 MS/s, every bit toggling every cycle"),
-        vdda_alone(worst_only(results["powerdown_current"], results["powerdown_current_stretch"],
-                              "Power-down current, vdda", "clock stopped, 20 us after pd")),
+        worst_only(results["powerdown_current"], results["powerdown_current_stretch"],
+                   "Power-down current, vdda", "clock stopped, 20 us after pd", met_by="by vdda alone"),
         ["Power-down current, vddd", f"clock stopped, 20 us after pd; the bench's kit buffers, without the logic's "
          f"own cells; at {standby[0].label}", "", "", number(standby[1]), "uA", "",
-         f"with vdda {both_supplies(inputs)[1]}" if both_supplies(inputs) else "",
-         f"powerdown, {view(standby[0])}"],
+         f"with vdda {together[1]}" if together else "", f"powerdown, {view(standby[0])}"],
         worst_only(results["powerdown_current_flipped"], parameter="Power-down current, vdda, latches flipped",
                    conditions="latches started in the opposite state"),
         band(results["unit_sigma"], "Unit current sigma over mean", "200 single units a draw"),
