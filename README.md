@@ -26,7 +26,7 @@ and the switches with their loads. Only the wiring between the blocks is left ou
 estimated wire load is left in any netlist. Unless a section says otherwise, the figures come from
 the `signoff run` steps of a clean-clone `.ci/run` on commit 9453fce, whose circuits and benches
 are those of this commit; the commits after it change documents and the datasheet. Its figures
-are the same, to the printed digit, as those of the earlier clean-clone CIs of commits 0ae5012, 5597b28 and e46f671. The View column says whether a figure comes from the extracted
+are the same, to the printed digit, as those of the earlier clean-clone CIs of commits 0ae5012, 5597b28 and e46f671, and of the later one of commit 24de004. The View column says whether a figure comes from the extracted
 core (all four blocks), a block alone, a schematic or the model. Mismatch figures are the worst of
 the draws named.
 
@@ -392,11 +392,13 @@ count three times, and a planted fault's nested run is counted in its own run fo
 | unit_mc | 6 to 7 | 6 | 0.6 |
 | cell netlists, DRC, LVS and extraction checks | 0 to 15 | 43 | 1.5 |
 | total printed by `.ci/run` (cpu_minutes) |  |  | 261.5 |
+| total printed by `.ci/run` (cpu_minutes), clean-clone CI of commit 24de004 (linearity 197.1, ramp 39.9) |  |  | 277.2 |
 
 The whole of `.ci/run` took 41.5 minutes of wall time and 261.5 CPU minutes of sign-off runs: under
 the 300-minute cap and above the 200-minute aim, which is missed. The same benches on the same
 blocks read 251.2 minutes at commit e46f671, 267.7 minutes at commit 5597b28, 265.6 minutes at
-commit 0ae5012 and 306.4 minutes at commit 3c8d2db, when the host was slower: the times are wall
+commit 0ae5012, 277.2 minutes at commit 24de004 (43.6 minutes of wall time, same benches and
+figures) and 306.4 minutes at commit 3c8d2db, when the host was slower: the times are wall
 times of each run, and the nominal typ sweep took 175 s in that CI beside seven other runs and 128
 s alone on the same machine afterwards. Counted as now (each command, no nested fault run) that run
 reads 299.0 minutes, and the operating points now start at gmin stepping, which every bench reached
@@ -412,8 +414,8 @@ about 55 %; the sweep's cost is in the Newton iterations at the code changes (do
 "CI far over its CPU budget"), and the variants that did not help are listed in the design
 notes.
 
-CI cannot finish within its 120-minute limit on a 2-core machine. At the measured 251.2 to 267.7
-CPU minutes two cores need at least 126 to 134 minutes of wall time, before the serial set-up, and
+CI cannot finish within its 120-minute limit on a 2-core machine. At the measured 251.2 to 277.2
+CPU minutes two cores need at least 126 to 139 minutes of wall time, before the serial set-up, and
 a linearity run pinned to two cores took as long as with eight runs at once (commit 252f8d1), so
 the per-run times above hold there. No gate is eased for it: samples, corners and limits are as
 locked and every code is simulated. Each ramp takes 10 to 13 minutes, over the 10 minutes a run
